@@ -1,0 +1,111 @@
+* Whole channel at four IF amplitudes in both ranges
+.include build/netlist/bias.spice
+.include build/netlist/detector.spice
+.include build/netlist/ladder.spice
+.include build/netlist/preamp.spice
+.include build/netlist/latch.spice
+.include netlist/channel.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Cases of 300 ns, three clock cycles each: IF peak amplitude and range
+* 1 200 mV narrow (hold), 2 100 mV narrow (down), 3 400 mV narrow (up), 4 no IF narrow (down),
+* 5 200 mV wide (hold), 6 100 mV wide (down), 7 400 mV wide (up)
+.param vref_set=0.9
+.param calibrate=0
+
+* Channel supply, and a separate one for the bench drivers
+Vdd vdd 0 {vdd}
+Vbench vdd_bench 0 {vdd}
+
+* Reference source
+Vref vref_src 0 {vref_set}
+Rref vref_src vref 100
+
+* IF generator: a 500 MHz carrier under a stepped envelope, through 50 ohm
+Vamp amp 0 pwl(0 0.2 300n 0.2 300.01n {calibrate ? 0.2 : 0.1} 600n {calibrate ? 0.2 : 0.1}
++ 600.01n {calibrate ? 0.2 : 0.4} 900n {calibrate ? 0.2 : 0.4} 900.01n {calibrate ? 0.2 : 0}
++ 1200n {calibrate ? 0.2 : 0} 1200.01n 0.2 1500n 0.2 1500.01n 0.1 1800n 0.1 1800.01n 0.4 2100n 0.4)
+Bif if_src 0 v = v(amp)*sin(2*pi*500e6*time)
+Rif if_src if_in 50
+
+* Range select and clock from kit inverters
+Vwide wide_in 0 pwl(0 {vdd} 1201n {vdd} 1202n 0)
+xwide wide_in 0 0 vdd_bench vdd_bench wide sky130_fd_sc_hd__inv_2
+Vclk clk_in 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
+xclk clk_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_2
+
+xchannel vdd 0 if_in vref clk wide up down ready channel
+
+.control
+set num_threads=1
+save v(xchannel.vdet) v(vref) v(up) v(down) v(ready) i(Vdd) v(vdd)
+
+* Find the detector level at 200 mV peak in this corner
+alterparam calibrate=1
+reset
+tran 0.1n 300n 0 50p
+let level = -1
+meas tran level avg v(xchannel.vdet) from=250n to=300n
+if level lt 0
+  echo "channel: detector level not measured"
+  quit 1
+end
+set level = "$&level"
+echo "detector level at 200 mV peak: $level V"
+
+* Run the seven cases with the reference at that level
+alterparam calibrate=0
+alterparam vref_set = $level
+reset
+tran 0.1n 2100n 0 50p
+
+* Judge the last two decisions of each case
+compose want_up values 0 0 1 0 0 0 1
+compose want_down values 0 1 0 1 0 1 0
+let half = mean(v(vdd))/2
+let errors = 0
+let missing = 0
+let number = 0
+while number lt 7
+  let sample = 0
+  while sample lt 2
+    let ts = number*300n + 198n + sample*100n
+    let up_now = -1
+    let down_now = -1
+    let ready_now = -1
+    meas tran up_now find v(up) at=$&ts
+    meas tran down_now find v(down) at=$&ts
+    meas tran ready_now find v(ready) at=$&ts
+    if up_now lt -0.5 or down_now lt -0.5 or ready_now lt -0.5
+      let missing = missing + 1
+    end
+    let up_got = up_now gt half
+    let down_got = down_now gt half
+    let ready_got = ready_now gt half
+    if up_got ne want_up[number] or down_got ne want_down[number] or ready_got eq 0
+      let errors = errors + 1
+      echo "miss in case $&number at $&ts s: up $&up_got, down $&down_got, ready $&ready_got"
+    end
+    let sample = sample + 1
+  end
+  let number = number + 1
+end
+
+* Measure ripple at 200 mV peak and the average supply power
+let ripple_low = -1
+let ripple_high = -1
+let current = 1
+meas tran ripple_low min v(xchannel.vdet) from=250n to=300n
+meas tran ripple_high max v(xchannel.vdet) from=250n to=300n
+meas tran current avg i(Vdd) from=100n to=2100n
+if missing gt 0 or ripple_low lt 0 or ripple_high lt 0 or current gt 0
+  echo "channel: $&missing decisions unread, or ripple or current not measured"
+  quit 1
+end
+let ripple = 1000*(ripple_high - ripple_low)
+let power = -1000*current*mean(v(vdd))
+echo "errors = $&errors"
+echo "ripple_mv = $&ripple"
+echo "power_mw = $&power"
+.endc
+.end

@@ -1,0 +1,95 @@
+* Input-referred noise at the band edges
+.include build/netlist/bias.spice
+.include build/netlist/detector.spice
+.include build/netlist/ladder.spice
+.include build/netlist/preamp.spice
+.include build/netlist/latch.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vref_set=0.9
+
+* Supply
+Vdd vdd 0 {vdd}
+
+* Comparator part: vdet held through a copy of the detector low-pass
+Vref vref_src 0 {vref_set}
+Rref vref_src vref 100
+Vwide wide_in 0 {vdd}
+xwide wide_in 0 0 vdd vdd wide sky130_fd_sc_hd__inv_2
+Vclk clk_in 0 {vdd}
+xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+Vdet det_src 0 dc {vref_set} ac 1
+XRfilter det_src vdet 0 sky130_fd_pr__res_high_po_1p41 L=20 mult=1 m=1
+XCfilter vdet 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xbias vdd 0 ib_det ib_upper ib_lower ready bias
+XMdet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xladder vdd 0 vref wide vband ladder
+xpre_hi vdd 0 vdet vref vref vband ib_upper hi_p hi_n preamp
+xpre_lo vdd 0 vref vdet vref vband ib_lower lo_p lo_n preamp
+xlatch_hi vdd 0 clk hi_p hi_n up latch
+xlatch_lo vdd 0 clk lo_p lo_n down latch
+
+* Detector part: its own bias, loaded by two preamps
+Vif if_src 0 dc 0 ac 1
+Rif if_src if_in 50
+Vref_d vref_d_src 0 {vref_set}
+Rref_d vref_d_src vref_d 100
+xbias_d vdd 0 ib_det_d ib_upper_d ib_lower_d ready_d bias
+xdet vdd 0 if_in ib_det_d vdet_d detector
+xload_hi vdd 0 vdet_d vref_d vref_d vref_d ib_upper_d load_hi_p load_hi_n preamp
+xload_lo vdd 0 vref_d vdet_d vref_d vref_d ib_lower_d load_lo_p load_lo_n preamp
+
+.control
+set num_threads=1
+set sqrnoise
+save v(hi_p) v(hi_n) v(lo_p) v(lo_n) v(vref_src) v(vdd)
+op
+let source = v(vref_src)
+let supply = v(vdd)
+set source = "$&source"
+set supply = "$&supply"
+
+* Upper edge, narrow range
+alter Vwide dc = $supply
+let level = $source*91/90
+alter Vdet dc = $&level
+ac dec 1 1k 1k
+let gain = abs(v(hi_p) - v(hi_n))
+echo "gain = $&gain" > edge_upper10.txt
+noise v(hi_p,hi_n) Vdet dec 20 1k 10G 1
+print all >> edge_upper10.txt
+
+* Lower edge, narrow range
+let level = $source*89/90
+alter Vdet dc = $&level
+ac dec 1 1k 1k
+let gain = abs(v(lo_p) - v(lo_n))
+echo "gain = $&gain" > edge_lower10.txt
+noise v(lo_p,lo_n) Vdet dec 20 1k 10G 1
+print all >> edge_lower10.txt
+
+* Upper edge, wide range
+alter Vwide dc = 0
+let level = $source*94/90
+alter Vdet dc = $&level
+ac dec 1 1k 1k
+let gain = abs(v(hi_p) - v(hi_n))
+echo "gain = $&gain" > edge_upper40.txt
+noise v(hi_p,hi_n) Vdet dec 20 1k 10G 1
+print all >> edge_upper40.txt
+
+* Lower edge, wide range
+let level = $source*86/90
+alter Vdet dc = $&level
+ac dec 1 1k 1k
+let gain = abs(v(lo_p) - v(lo_n))
+echo "gain = $&gain" > edge_lower40.txt
+noise v(lo_p,lo_n) Vdet dec 20 1k 10G 1
+print all >> edge_lower40.txt
+
+* Detector output at its own operating point
+echo "gain = 1" > detector.txt
+noise v(vdet_d) Vif dec 20 1k 10G 1
+print all >> detector.txt
+.endc
+.end

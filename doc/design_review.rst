@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit existed, from the
+requirements and the plan alone. The reviewers worked concrete cases through
+it (normal operation, limits and mode changes, and the budgets), and the plan
+was changed for each finding below. No limit was eased. A second reading of
+the plan and the specification added cases 11 and 12. The last column names
+the bench, make target or pending item that covers each finding in this
+project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Any beta multiplier makes the load drop grow with temperature. Sized
+       for 0.8 V output common mode at the slow corner, the preamp output
+       falls below the pair's source node at 1.62 V and 85 C and the gain
+       collapses.
+     - serious
+     - Weak-inversion beta multiplier with a res_high_po resistor like the
+       loads, so the drop is PTAT like n·UT. Drop 0.62, 0.8 and at most
+       0.95 V at -40, 27 and 85 C. lvt latch input pair for a low input
+       common mode.
+     - ``decide`` prints ``out_cm_v`` and ``input_vds_v``. The crossed
+       corners (ss 1.62 V 85 C and others) are still to run (pending).
+   * - 2
+     - Judged as mean ± 3 sigma of 30 samples, a 1.3 mV sigma with 0.5 mV
+       systematic error fails each threshold row 12 to 19 % of the time. A
+       150 kΩ ladder also drops 0.6 mV in the 100 Ω reference source.
+     - serious
+     - Sigma at most 1.0 mV (input devices W·L ≥ 160 µm², load bodies
+       ≥ 50 µm², latch offset ≤ 3 mV behind a gain near 9), design to
+       \|mean\| + 3.63 sigma ≤ 4 mV, ladder ≥ 400 kΩ with Kelvin taps.
+     - ``thresholds`` rows with errors against the source and the pin;
+       ``make mismatch300`` records 300 samples at tt and slow.
+   * - 3
+     - Detector fall budgeted as slew alone. With the low-pass needed for
+       low ripple and the follower's exponential tail, the 200 to 100 mV
+       step takes 47 to 61 ns at slow.
+     - serious
+     - Fall budgeted as slew plus tail plus filter, at most 40 ns. Discharge
+       at least 7 mV/ns, ripple at most 1 mV, both pair-A gates counted on
+       ``vdet``.
+     - ``settle`` at slow prints ``ripple_mv`` too; ``make settle-corners``
+       runs it at tt and fast.
+   * - 4
+     - Before the bias is up, each latch decides by its own offset and the
+       tracker counts these decisions. (1, 1) was both a hold and a reset of
+       the count.
+     - serious
+     - ``ready`` from the bias, brought out of the channel. The tracker holds
+       its code and clears its count while ``ready`` is low. (1, 1) clears
+       the count and is never a hold.
+     - ``startup`` and ``channel`` check ``ready``. The logic bench cases for
+       ``ready`` low and (1, 1) come with the tracker (pending).
+   * - 5
+     - ``lock`` fell only when the code stepped, so at code 0 or 127 a lost
+       IF left it high.
+     - serious
+     - ``lock`` falls at the end of any run of eight ``up`` or ``down``.
+     - Logic bench cases at both rails, with the tracker (pending).
+   * - 6
+     - A dead bias passes. ``startup`` against its own final value reads
+       0 µs, ``bias_loop`` at zero current reads a low loop gain, and a trip
+       search pinned at a bracket end returns a plausible error.
+     - serious
+     - ``startup`` counts to 90 % of the design current and prints nothing
+       if it never arrives. ``bias_loop`` checks its operating current first.
+       ``thresholds`` checks that its bracket ends decide oppositely.
+     - Planted fault ``no_startup``, caught by ``startup``.
+   * - 7
+     - The band is vref/90, so a reference away from 900 mV moves the
+       thresholds away from ±10 mV.
+     - moderate
+     - ``decide`` and ``thresholds`` hold vref at 900 mV, ``channel`` judges
+       against its own vref, and the datasheet states the band as a ratio.
+     - ``make thresholds-vref`` runs ``thresholds`` at 0.8 V and 1.0 V.
+   * - 8
+     - The only transistor trip points were at tt and slow on the narrow
+       range, and a model that took its offset from a trip search would agree
+       by construction.
+     - moderate
+     - The ``model`` bench runs its own trip search of all four thresholds at
+       every corner and takes its parameters from the blocks alone.
+     - ``model_agreement`` and a planted circuit fault that moves a model
+       figure, with the model (pending).
+   * - 9
+     - Noise taken with the preamps balanced reads 1.4 to 1.8 times low,
+       because the pairs sit 10 or 40 mV off balance at the band edges.
+     - moderate
+     - ``noise`` holds ``vdet`` at each of the four trip points and adds the
+       detector's share.
+     - ``noise`` prints all four edges and the four parts of the worst.
+   * - 10
+     - The CPU estimate counted benches, not runs, and left out planted
+       faults, which rerun their row at every corner.
+     - moderate
+     - A table of runs and CPU time for each bench, a search-based threshold
+       bench, faults aimed at short rows.
+     - ``.ci/run`` prints each run's CPU time and the total wall time.
+   * - 11
+     - No row checks ``ready``. At ss and -40 C the PTAT current is 78 % of
+       its 27 C value, so a current-good trip at 70 % that rises 15 % at cold
+       never releases ``ready``, and the tracker holds its code for ever
+       while every row passes.
+     - serious
+     - The current-good trip sits near half the local design current and
+       tracks it. ``startup`` prints no figure unless ``ready`` stays low
+       until the current and the detector have settled and then rises within
+       50 µs. ``channel`` counts ``ready`` low at a judged decision as an
+       error.
+     - ``startup`` (``ready_us``) and ``channel``.
+   * - 12
+     - The row for decisions on extracted transistors can pass on schematic
+       netlists, because nothing says that ``decide`` loads the extracted
+       preamp, latch and ladder. A layout that couples a latch wire more to
+       one preamp output moves a threshold by 6 mV with DRC and LVS clean.
+     - serious
+     - ``decide`` runs on the netlists extracted in the same run, fails when
+       one is missing, and prints where each netlist came from.
+     - With the layouts (pending, ``channel:spec:decide/extracted``).

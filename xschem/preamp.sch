@@ -1,0 +1,173 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Double-pair preamp} 40 -900 0 0 0.5 0.5 {}
+T {OUTP - OUTN is proportional to (INA_P - INA_N) - (INB_P - INB_N), so it crosses zero where the two pairs see equal inputs} 40 -850 0 0 0.25 0.25 {}
+C {devices/iopin.sym} 60 -780 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 60 -750 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 60 -720 0 0 {name=p3 lab=INA_P}
+C {devices/ipin.sym} 60 -690 0 0 {name=p4 lab=INA_N}
+C {devices/ipin.sym} 60 -660 0 0 {name=p5 lab=INB_P}
+C {devices/ipin.sym} 60 -630 0 0 {name=p6 lab=INB_N}
+C {devices/iopin.sym} 60 -600 0 0 {name=p7 lab=IBIAS}
+C {devices/opin.sym} 60 -570 0 0 {name=p8 lab=OUTP}
+C {devices/opin.sym} 60 -540 0 0 {name=p9 lab=OUTN}
+T {loads: 4 x 21 kohm in series, 84 kohm for a 0.8 V drop at the 9.2 uA tail that the bias sets (PTAT like the bias resistor), body 505 um2 for matching} 300 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 -720 0 0 {name=RLP[0:3]
+L=89.5
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 -750 0 0 {name=l1 sig_type=std_logic lab=VDD,rp[1:3]}
+C {devices/lab_pin.sym} 400 -690 0 0 {name=l2 sig_type=std_logic lab=rp[1:3],OUTP}
+C {devices/lab_pin.sym} 380 -720 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 -720 0 0 {name=RLN[0:3]
+L=89.5
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 -750 0 0 {name=l4 sig_type=std_logic lab=VDD,rn[1:3]}
+C {devices/lab_pin.sym} 600 -690 0 0 {name=l5 sig_type=std_logic lab=rn[1:3],OUTN}
+C {devices/lab_pin.sym} 580 -720 0 0 {name=l6 sig_type=std_logic lab=VSS}
+T {pair A and pair B: lvt, W*L = 160 um2 for 0.43 mV sigma each, W/L = 62 for weak inversion at 4 uA a device (gain near 10)} 300 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 -540 0 0 {name=MA1
+L=1.6
+W=100
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -540 0 0 {name=l7 sig_type=std_logic lab=INA_P}
+C {devices/lab_pin.sym} 360 -570 0 1 {name=l8 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 360 -540 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 360 -510 0 1 {name=l10 sig_type=std_logic lab=TAIL_A}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -540 0 0 {name=MA2
+L=1.6
+W=100
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 -540 0 0 {name=l11 sig_type=std_logic lab=INA_N}
+C {devices/lab_pin.sym} 520 -570 0 1 {name=l12 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 520 -540 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 -510 0 1 {name=l14 sig_type=std_logic lab=TAIL_A}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -540 0 0 {name=MB1
+L=1.6
+W=100
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -540 0 0 {name=l15 sig_type=std_logic lab=INB_P}
+C {devices/lab_pin.sym} 720 -570 0 1 {name=l16 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 720 -540 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -510 0 1 {name=l18 sig_type=std_logic lab=TAIL_B}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 -540 0 0 {name=MB2
+L=1.6
+W=100
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 -540 0 0 {name=l19 sig_type=std_logic lab=INB_N}
+C {devices/lab_pin.sym} 880 -570 0 1 {name=l20 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 880 -540 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 -510 0 1 {name=l22 sig_type=std_logic lab=TAIL_B}
+T {tails: twice the diode, 8 uA each; L = 4 so the two tails match within about 2 %, which scales the band by the same share} 300 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -340 0 0 {name=MBIAS
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -340 0 0 {name=l23 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 360 -370 0 1 {name=l24 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 360 -340 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 360 -310 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -340 0 0 {name=MTA
+L=4
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 -340 0 0 {name=l27 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 520 -370 0 1 {name=l28 sig_type=std_logic lab=TAIL_A}
+C {devices/lab_pin.sym} 520 -340 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 -310 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -340 0 0 {name=MTB
+L=4
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 -340 0 0 {name=l31 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 680 -370 0 1 {name=l32 sig_type=std_logic lab=TAIL_B}
+C {devices/lab_pin.sym} 680 -340 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 -310 0 1 {name=l34 sig_type=std_logic lab=VSS}
+T {estimated wire loads} 40 -220 0 0 0.25 0.25 {}
+C {devices/parax_cap.sym} 100 -140 0 0 {name=C1 gnd=VSS value=12f m=1}
+C {devices/lab_pin.sym} 100 -150 0 0 {name=l35 sig_type=std_logic lab=OUTP}
+C {devices/parax_cap.sym} 200 -140 0 0 {name=C2 gnd=VSS value=12f m=1}
+C {devices/lab_pin.sym} 200 -150 0 0 {name=l36 sig_type=std_logic lab=OUTN}
+C {devices/parax_cap.sym} 300 -140 0 0 {name=C3 gnd=VSS value=5f m=1}
+C {devices/lab_pin.sym} 300 -150 0 0 {name=l37 sig_type=std_logic lab=TAIL_A}
+C {devices/parax_cap.sym} 400 -140 0 0 {name=C4 gnd=VSS value=5f m=1}
+C {devices/lab_pin.sym} 400 -150 0 0 {name=l38 sig_type=std_logic lab=TAIL_B}
+C {devices/parax_cap.sym} 500 -140 0 0 {name=C5 gnd=VSS value=4f m=1}
+C {devices/lab_pin.sym} 500 -150 0 0 {name=l39 sig_type=std_logic lab=IBIAS}
