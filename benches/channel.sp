@@ -91,21 +91,28 @@ while number lt 7
   let number = number + 1
 end
 
-* Measure ripple at 200 mV peak and the average supply power
+* Measure ripple at 200 mV peak before a decision, the clock kick over a cycle, and the power
+* The IF ripple is taken over the 20 ns before the rising clock edge, where the latches sample.
 let ripple_low = -1
 let ripple_high = -1
+let kick_low = -1
+let kick_high = -1
 let current = 1
-meas tran ripple_low min v(xchannel.vdet) from=250n to=300n
-meas tran ripple_high max v(xchannel.vdet) from=250n to=300n
+meas tran ripple_low min v(xchannel.vdet) from=230n to=249.5n
+meas tran ripple_high max v(xchannel.vdet) from=230n to=249.5n
+meas tran kick_low min v(xchannel.vdet) from=200n to=300n
+meas tran kick_high max v(xchannel.vdet) from=200n to=300n
 meas tran current avg i(Vdd) from=100n to=2100n
-if missing gt 0 or ripple_low lt 0 or ripple_high lt 0 or current gt 0
+if missing gt 0 or ripple_low lt 0 or ripple_high lt 0 or kick_low lt 0 or kick_high lt 0 or current gt 0
   echo "channel: $&missing decisions unread, or ripple or current not measured"
   quit 1
 end
 let ripple = 1000*(ripple_high - ripple_low)
+let kick = 1000*(kick_high - kick_low)
 let power = -1000*current*mean(v(vdd))
 echo "errors = $&errors"
 echo "ripple_mv = $&ripple"
+echo "kick_mv = $&kick"
 echo "power_mw = $&power"
 .endc
 .end

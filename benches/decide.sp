@@ -26,8 +26,10 @@ Vdet det_src 0 pwl(0 {vref_set + l0*band} 202n {vref_set + l0*band} 203n {vref_s
 + 402n {vref_set + l1*band} 403n {vref_set + l2*band} 602n {vref_set + l2*band} 603n {vref_set + l3*band}
 + 802n {vref_set + l3*band} 803n {vref_set + l4*band} 1002n {vref_set + l4*band} 1003n {vref_set + l5*band}
 + 1202n {vref_set + l5*band} 1203n {vref_set + l6*band} 1402n {vref_set + l6*band} 1403n {vref_set + l7*band})
-XRfilter det_src vdet 0 sky130_fd_pr__res_high_po_1p41 L=20 mult=1 m=1
-XCfilter vdet 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+XRfilter det_src det_mid 0 sky130_fd_pr__res_high_po_1p41 L=5.5 mult=1 m=1
+XCfilter det_mid 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1
+XRoutput det_mid vdet 0 sky130_fd_pr__res_high_po_1p41 L=11 mult=1 m=1
+Cwire vdet 0 45f
 
 * Channel without its detector
 xbias vdd 0 ib_det ib_upper ib_lower ready bias

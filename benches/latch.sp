@@ -15,7 +15,8 @@ Vclock clock_in 0 PULSE({vdd} 0 100n 1n 1n 49n 100n)
 xdrive clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * inputs through the preamp load resistance
-* The sign flips 10 ns after each falling edge, so the clock kick is over before the input moves.
+* The sign flips 10 ns after each falling edge, which keeps the step out of the kick window
+* and leaves 40 ns for it to settle before the next decision.
 Vinp inp_source 0 PULSE({cm+vdiff/2} {cm-vdiff/2} 160n 1n 1n 99n 200n)
 Vinn inn_source 0 PULSE({cm-vdiff/2} {cm+vdiff/2} 160n 1n 1n 99n 200n)
 XRinp inp_source inp 0 sky130_fd_pr__res_high_po_1p41 l=433

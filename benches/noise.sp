@@ -8,8 +8,9 @@
 
 .param vref_set=0.9
 
-* Supply
+* Supply, and the corner temperature as a voltage
 Vdd vdd 0 {vdd}
+Bcorner temperature 0 v=temper
 
 * Comparator part: vdet held through a copy of the detector low-pass
 Vref vref_src 0 {vref_set}
@@ -19,8 +20,10 @@ xwide wide_in 0 0 vdd vdd wide sky130_fd_sc_hd__inv_2
 Vclk clk_in 0 {vdd}
 xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 Vdet det_src 0 dc {vref_set} ac 1
-XRfilter det_src vdet 0 sky130_fd_pr__res_high_po_1p41 L=20 mult=1 m=1
-XCfilter vdet 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+XRfilter det_src det_mid 0 sky130_fd_pr__res_high_po_1p41 L=5.5 mult=1 m=1
+XCfilter det_mid 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1
+XRoutput det_mid vdet 0 sky130_fd_pr__res_high_po_1p41 L=11 mult=1 m=1
+Cwire vdet 0 45f
 xbias vdd 0 ib_det ib_upper ib_lower ready bias
 XMdet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xladder vdd 0 vref wide vband ladder
@@ -42,10 +45,11 @@ xload_lo vdd 0 vref_d vdet_d vref_d vref_d ib_lower_d load_lo_p load_lo_n preamp
 .control
 set num_threads=1
 set sqrnoise
-save v(hi_p) v(hi_n) v(lo_p) v(lo_n) v(vref_src) v(vdd)
 op
 let source = v(vref_src)
 let supply = v(vdd)
+let kelvin = 273.15 + v(temperature)
+set kelvin = "$&kelvin"
 set source = "$&source"
 set supply = "$&supply"
 
@@ -86,6 +90,15 @@ let gain = abs(v(lo_p) - v(lo_n))
 echo "gain = $&gain" > edge_lower40.txt
 noise v(lo_p,lo_n) Vdet dec 20 1k 10G 1
 print all >> edge_lower40.txt
+
+* Estimate the latch share from its input pair over the integration
+* .noise cannot follow a clocked latch, so the share is 4kT gamma n UT/(Cx dV), taken with
+* gamma 1, n 1.5, 15 fF on each integrating node and a 0.4 V fall before regeneration.
+let boltzmann = 1.380649e-23
+let thermal = boltzmann*$kelvin/1.602177e-19
+let latch_power = 4*boltzmann*$kelvin*1*1.5*thermal/(15e-15*0.4)
+let latch_input = 1000*sqrt(latch_power)
+echo "latch_input_mv = $&latch_input" > latch.txt
 
 * Detector output at its own operating point
 echo "gain = 1" > detector.txt

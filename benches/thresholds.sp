@@ -23,13 +23,16 @@ xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * Detector output: a swept level, then an upward and a downward staircase
 * Each level starts 2 ns after a falling clock edge and is judged one cycle later.
+* The first cycle repeats the first level, because the first decision after the operating point is not judged.
 * The staircase is off for the sweep, where a B-source's time is the swept value.
 Vsweep det_level 0 {vref_set}
-Bstair det_src det_level v = {stair}*({time < steps*cycle ?
-+ upper_start - vref_set + step*max(0, floor((time - 2n)/cycle)) :
-+ lower_start - vref_set - step*(floor((time - 2n)/cycle) - steps)})
-XRfilter det_src vdet 0 sky130_fd_pr__res_high_po_1p41 L=20 mult=1 m=1
-XCfilter vdet 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+Bstair det_src det_level v = {stair}*({time < (steps + 1)*cycle ?
++ upper_start - vref_set + step*max(0, floor((time - 2n)/cycle) - 1) :
++ lower_start - vref_set - step*(floor((time - 2n)/cycle) - steps - 1)})
+XRfilter det_src det_mid 0 sky130_fd_pr__res_high_po_1p41 L=5.5 mult=1 m=1
+XCfilter det_mid 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1
+XRoutput det_mid vdet 0 sky130_fd_pr__res_high_po_1p41 L=11 mult=1 m=1
+Cwire vdet 0 45f
 
 * Channel without its detector
 xbias vdd 0 ib_det ib_upper ib_lower ready bias
@@ -74,7 +77,7 @@ alterparam upper_start = $upper_start
 alterparam lower_start = $lower_start
 alterparam stair = 1
 reset
-tran 0.2n 3200n 0 1n
+tran 0.2n 3300n 0 1n
 
 * Read each latch one cycle after each level
 let half = mean(v(vdd))/2
@@ -85,7 +88,7 @@ let lower_ends = 0
 let missing = 0
 let k = 0
 while k lt 32
-  let ts = 98n + k*100n
+  let ts = 198n + k*100n
   let up_now = -1
   let down_now = -1
   meas tran up_now find v(up) at=$&ts

@@ -53,7 +53,7 @@ def group_of(path):
     instance = tokens[1] if len(tokens) > 1 and len(tokens[0]) == 1 else tokens[0]
     if instance in ("xladder", "rref"):
         return "ladder"
-    if instance == "xrfilter":
+    if instance in ("xrfilter", "xroutput"):
         return "lowpass"
     return "preamp"
 

@@ -344,10 +344,10 @@ C {devices/lab_pin.sym} 1000 -250 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1000 -280 0 1 {name=l70 sig_type=std_logic lab=VSS}
 T {delay} 1300 -600 0 0 0.3 0.3 {}
 T {MC2, MC3 and MR2 hold DELAY low until the current is good, the outputs have headroom and the supply has stopped rising} 1300 -570 0 0 0.2 0.2 {}
-T {W=1 L=4, a twentieth of MP1 for a 0.11 uA PTAT charge current} 1300 -530 0 0 0.2 0.2 {}
+T {W=0.42 L=4, about a fiftieth of MP1 for a 45 nA PTAT charge current} 1300 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -460 0 0 {name=MC1
 L=4
-W=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -363,8 +363,8 @@ C {devices/lab_pin.sym} 1320 -460 0 0 {name=l71 sig_type=std_logic lab=PGATE}
 C {devices/lab_pin.sym} 1360 -490 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1360 -430 0 1 {name=l73 sig_type=std_logic lab=DELAY}
 C {devices/lab_pin.sym} 1360 -460 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {21 x 21 um MIM, about 0.9 pF, 5 us to the inverter threshold at tt} 1320 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -280 0 0 {name=C1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+T {22 x 22 um MIM, about 1 pF, so the delay outlasts the detector gate settling by a third or more at every corner} 1320 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -280 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -310 0 0 {name=l75 sig_type=std_logic lab=DELAY}
 C {devices/lab_pin.sym} 1360 -250 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {0.42/0.5 reset while the current is low} 1580 -350 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ C {devices/opin.sym} 60 -570 0 0 {name=p8 lab=OUTP}
 C {devices/opin.sym} 60 -540 0 0 {name=p9 lab=OUTN}
 T {loads: 4 x 21 kohm in series, 84 kohm for a 0.8 V drop at the 9.2 uA tail that the bias sets (PTAT like the bias resistor), body 505 um2 for matching} 300 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 400 -720 0 0 {name=RLP[0:3]
-L=89.5
+L=43.5
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 400 -750 0 0 {name=l1 sig_type=std_logic lab=VDD,rp[1:3]
 C {devices/lab_pin.sym} 400 -690 0 0 {name=l2 sig_type=std_logic lab=rp[1:3],OUTP}
 C {devices/lab_pin.sym} 380 -720 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 -720 0 0 {name=RLN[0:3]
-L=89.5
+L=43.5
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 360 -340 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 360 -310 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -340 0 0 {name=MTA
 L=4
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 520 -340 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 -310 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -340 0 0 {name=MTB
 L=4
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
