@@ -137,5 +137,6 @@ if valid
   echo "bias_loop: $&low_db dB at 1 Hz"
   echo "gain_db = $&peak"
 end
+
 .endc
 .end

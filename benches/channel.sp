@@ -114,5 +114,6 @@ echo "errors = $&errors"
 echo "ripple_mv = $&ripple"
 echo "kick_mv = $&kick"
 echo "power_mw = $&power"
+
 .endc
 .end

@@ -104,5 +104,6 @@ if missing eq 0
 else
   echo "decide: $&missing samples could not be read"
 end
+
 .endc
 .end

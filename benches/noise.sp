@@ -104,5 +104,6 @@ echo "latch_input_mv = $&latch_input" > latch.txt
 echo "gain = 1" > detector.txt
 noise v(vdet_d) Vif dec 20 1k 10G 1
 print all >> detector.txt
+
 .endc
 .end

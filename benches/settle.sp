@@ -78,5 +78,6 @@ else
 end
 let ripple_mv = 1000*(ripple_high - ripple_low)
 echo "ripple_mv = $&ripple_mv"
+
 .endc
 .end

@@ -113,5 +113,6 @@ if all_valid
   echo "time_us = $&worst_time"
   echo "ready_us = $&worst_ready"
 end
+
 .endc
 .end

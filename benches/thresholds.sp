@@ -135,5 +135,6 @@ echo "upper_error_mv = $&upper_error"
 echo "lower_error_mv = $&lower_error"
 echo "upper_pin_error_mv = $&upper_pin_error"
 echo "lower_pin_error_mv = $&lower_pin_error"
+
 .endc
 .end

@@ -125,4 +125,4 @@ project.
      - serious
      - ``decide`` runs on the netlists extracted in the same run, fails when
        one is missing, and prints where each netlist came from.
-     - With the layouts (pending, ``channel:spec:decide/extracted``).
+     - With the layouts (pending, ``decide_extracted``).

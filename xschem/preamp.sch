@@ -15,7 +15,7 @@ C {devices/ipin.sym} 60 -630 0 0 {name=p6 lab=INB_N}
 C {devices/iopin.sym} 60 -600 0 0 {name=p7 lab=IBIAS}
 C {devices/opin.sym} 60 -570 0 0 {name=p8 lab=OUTP}
 C {devices/opin.sym} 60 -540 0 0 {name=p9 lab=OUTN}
-T {loads: 4 x 21 kohm in series, 84 kohm for a 0.8 V drop at the 9.2 uA tail that the bias sets (PTAT like the bias resistor), body 505 um2 for matching} 300 -800 0 0 0.2 0.2 {}
+T {loads: 4 x 11 kohm in series, 44 kohm for a 0.8 V drop at the 18 uA tail, PTAT like the bias resistor. Low enough that the latch kick dies out within half a clock period. Body 245 um2 for matching} 300 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 400 -720 0 0 {name=RLP[0:3]
 L=43.5
 model=res_high_po_1p41
@@ -32,7 +32,7 @@ mult=1}
 C {devices/lab_pin.sym} 600 -750 0 0 {name=l4 sig_type=std_logic lab=VDD,rn[1:3]}
 C {devices/lab_pin.sym} 600 -690 0 0 {name=l5 sig_type=std_logic lab=rn[1:3],OUTN}
 C {devices/lab_pin.sym} 580 -720 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {pair A and pair B: lvt, W*L = 160 um2 for 0.43 mV sigma each, W/L = 62 for weak inversion at 4 uA a device (gain near 10)} 300 -620 0 0 0.2 0.2 {}
+T {pair A and pair B: lvt, W*L = 160 um2 for 0.43 mV sigma each, W/L = 62 for weak inversion at 9 uA a device (gain near 8)} 300 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 -540 0 0 {name=MA1
 L=1.6
 W=100
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 840 -540 0 0 {name=l19 sig_type=std_logic lab=INB_N}
 C {devices/lab_pin.sym} 880 -570 0 1 {name=l20 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 880 -540 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 -510 0 1 {name=l22 sig_type=std_logic lab=TAIL_B}
-T {tails: twice the diode, 8 uA each; L = 4 so the two tails match within about 2 %, which scales the band by the same share} 300 -420 0 0 0.2 0.2 {}
+T {tails: four times the diode, 18 uA each. L = 4 so the two tails match within about 2 %, which scales the band by the same share} 300 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -340 0 0 {name=MBIAS
 L=4
 W=4

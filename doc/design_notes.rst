@@ -1,0 +1,146 @@
+Design notes
+============
+
+Each entry is a design failure met while the first cut was built, with its
+cause and the fix. Figures come from ``signoff sim`` runs on the schematics
+unless a note says otherwise.
+
+Detector
+--------
+
+Slow drift after an amplitude step
+   The follower's gate charge moved the gate DC by 1 to 4 mV after each step,
+   and with a 250 ns gate corner the drift sat inside the 2 mV settling band.
+   A 5 pF coupling capacitor and a 3 µs gate corner keep the shift under
+   0.5 mV.
+
+PMOS mirror without headroom
+   A pfet_01v8 at L = 2 µm needed 1.26 V of source-gate voltage. The stack
+   mirror uses wide pfet_01v8_lvt devices at L = 4 µm.
+
+Mirror ratios 13 to 30 % off
+   Narrow single-finger devices did not ratio. Every ratioed mirror now uses
+   equal-width fingers.
+
+Fall limited by the follower's release
+   The follower turns off softly (about 45 mV per e-fold at -40 C), so the
+   fall is not set by the sink slew alone. The body is tied to VSS, which was
+   about 10 % faster than a deep n-well tie, and the filter was split in two.
+
+Ripple against settling
+   One RC section could not give both 1 mV ripple and 60 ns settling. A
+   two-section filter with the preamp gates as its last capacitor does.
+
+Flicker noise of the mirrors
+   W = 2 µm, L = 2 µm mirrors gave 180 µV of 1/f noise at ``vdet``. The
+   mirrors are 16 µm long.
+
+Level spread with the real bias
+   The real bias current is PTAT over the resistor, not PTAT alone, and the
+   lvt CTAT diode left -35/+34 mV across corners. A standard-Vt diode and a
+   smaller PTAT term bring it to -6/+12 mV.
+
+Preamp
+------
+
+Gain below its budget
+   The lvt pairs reach a gain of 8.2 at tt and 7.6 at slow from ``vdet``,
+   against a budget of 9. The body effect at a 0.45 V source raises the
+   slope factor to about 1.8, so gm/Id is near 21 /V at tt. Wider or shorter
+   devices at the same area did not help (8.7 at best). The latch offset
+   share is still 0.3 mV at ``vdet``. Open.
+
+Output common mode low with the real bias
+   The bias sets 4.6 µA rather than 4 µA at tt, so the 94 kΩ loads dropped
+   0.9 V. The loads were cut to match the tail current the bias sets.
+
+Latch kickback left a dynamic offset
+   At slow every threshold trip sat at the end of its search window, 1.75 mV
+   inside the static crossing. The latch kicks the preamp outputs by up to
+   0.3 V at each clock edge, and with 84 kΩ loads (about 15 ns) the kick had
+   not died out at the next decision. The tails now carry twice the current
+   into 44 kΩ loads at the same drop, which halves the time constant. The
+   dynamic part of the offset is now 0 to 1 mV.
+
+Bias
+----
+
+Start-up that never turned off
+   A 0.42/20 µm pull-up with its gate on VSS sourced more than the pull-down
+   could sink and kept injecting 8 µA. The pull-up is now three 0.42/8 µm
+   devices gated from the NMOS gate line, against a 4 µm pull-down.
+
+No model for a long pull-up
+   A pfet_01v8 of 0.42/20 µm stops the ss simulation (Pclm not positive).
+   The long device is three of L = 8 µm in series.
+
+READY followed the supply early in the ramp
+   The output stage turned on before the first inverter could hold it. The
+   first inverter uses an lvt PMOS, and the output an hvt pull-up with an lvt
+   pull-down.
+
+READY with the outputs out of headroom
+   At fast on the 100 µs ramp READY rose at 0.6 V of supply with 1 µA
+   flowing. A headroom check on the output mirrors now holds the delay
+   capacitor in reset.
+
+READY before the detector had settled
+   With the detector in the ``startup`` bench, READY rose 17 µs after the
+   supply on the 1 µs ramp while ``vdet`` settled after 22 µs. The delay
+   current is now 45 nA into 1 pF, and READY follows settling by a margin of
+   1.4 (fast) to 2.8 (slow). A ramp detector also holds READY while the
+   supply still rises.
+
+Current-good trip too low
+   A 1.5 times PMOS copy tripped at 0.4 of the current. An exact copy of the
+   core branch with 1.75 times the resistor trips at 0.50 to 0.54 of the
+   local current at every corner.
+
+Mirror mismatch
+   Lvt mirrors at L = 2 µm gave 8.5 % sigma at slow. L = 8 µm gave 3 % but
+   16 µs start-up at slow. L = 4 µm gives 4.4 % and 1.5 µs.
+
+Latch
+-----
+
+Hysteresis from the SR latch load
+   With the NAND SR latch on the regenerating nodes, hysteresis was ±2 mV,
+   because the NAND input load depends on the held state. Two minimum
+   inverters a side bring it to ±0.14 mV.
+
+Offset near its limit
+   The first sigma was 2.9 mV, partly from the same NAND load. The buffers
+   and a cross-coupled NMOS pair of 2/0.5 µm bring it to 2.0 to 2.3 mV.
+
+Slow decision at low common mode
+   At slow and 0.65 V the decision took 8 ns, because the edge kick drops the
+   input common mode by 110 mV. The input pair W/L went from 6.7 to 27 at the
+   same area, for 7.5 ns.
+
+Benches
+-------
+
+A staircase source swept in DC
+   A B-source's ``time`` is the swept value in a ``.dc`` sweep, so the
+   threshold staircase put ``vdet`` at -2 kV. The staircase is gated off by a
+   parameter during the sweep.
+
+First decision after the operating point
+   The first decision of a transient often came out high whatever the input,
+   so 7 of 60 threshold searches failed their bracket check. The staircase
+   repeats its first level, and the first cycle is not judged.
+
+ngspice control language
+   In ``let``, ``<`` and ``>`` redirect output, and ``compose`` reads
+   ``1.5 -0.5`` as a difference. The benches use ``lt`` and ``gt``, and
+   negative values in parentheses. A ``pulse`` with an eighth argument took it
+   as a pulse count of zero, and the clock never ran.
+
+Noise analysis with a save list
+   ``.noise`` saves nothing when a ``save`` line lists node voltages only, so
+   the noise bench saves everything.
+
+A failed measure voids a run
+   A measure that finds no crossing makes ``signoff`` discard the run. The
+   ``startup`` and ``settle`` benches take times from vector masks, and the
+   decision benches read each sample against a sentinel value.

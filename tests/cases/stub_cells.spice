@@ -1,0 +1,32 @@
+* Stub cells with known thresholds for the bench tests
+
+* Bias: READY high, current pins loaded by resistors
+.subckt bias VDD VSS IB_DET IB_UPPER IB_LOWER READY
+Rready VDD READY 1k
+Rdet IB_DET VSS 100k
+Rupper IB_UPPER VSS 100k
+Rlower IB_LOWER VSS 100k
+.ends
+
+* Ladder: an exact ratio, drawing no current from VREF
+.subckt ladder VDD VSS VREF WIDE VBAND
+Bband VBAND VSS v = v(VREF)*(1 - (v(WIDE) > 0.9 ? 4 : 1)/90)
+.ends
+
+* Preamp: gain 8 with a known input offset
+.subckt preamp VDD VSS INA_P INA_N INB_P INB_N IBIAS OUTP OUTN
+Rbias IBIAS VSS 100k
+Bp OUTP VSS v = 1.0 + 4*((v(INA_P) - v(INA_N)) - (v(INB_P) - v(INB_N)) + {preamp_offset})
+Bn OUTN VSS v = 1.0 - 4*((v(INA_P) - v(INA_N)) - (v(INB_P) - v(INB_N)) + {preamp_offset})
+.ends
+
+* Latch: samples INP - INN against a known offset in the 3 ns after the rising clock edge
+.subckt latch VDD VSS CLK INP INN Q
+Bdecision DECISION VSS v = v(INP) - v(INN) > {latch_offset} ? v(VDD) : 0
+Rdelay CLK DELAYED 5k
+Cdelay DELAYED VSS 1p
+Bwindow WINDOW VSS v = (v(CLK) > 0.9) && (v(DELAYED) < 0.9) ? 1 : 0
+Bsample VSS HELD i = 2m*v(WINDOW)*(v(DECISION) - v(HELD))
+Chold HELD VSS 1p
+Bq Q VSS v = v(HELD)
+.ends

@@ -1,0 +1,71 @@
+# Bench measure tests on stub cells
+
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+STUBS = os.path.join(ROOT, "tests", "cases", "stub_cells.spice")
+CELL_INCLUDE = re.compile(r"^\.include build/netlist/\w+\.spice$", re.M)
+
+
+def run_deck(tmp_path, bench, params):
+    """Run a bench deck on the stub cells at tt and return its figures."""
+    deck = open(os.path.join(ROOT, "benches", f"{bench}.sp")).read()
+    title, body = deck.split("\n", 1)
+    body = CELL_INCLUDE.sub("", body)
+    header = [
+        f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        ".temp 27",
+        ".param vdd=1.8",
+    ] + [f".param {name}={value}" for name, value in params.items()]
+    header.append(f".include {STUBS}")
+    (tmp_path / "run.sp").write_text("\n".join([title] + header + [body]))
+    print(f"running {bench} on stub cells with {params}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=600)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures
+
+
+# Find both thresholds from a preamp offset and a latch offset of known sizes
+@pytest.mark.parametrize("preamp_offset, latch_offset", [(1.3e-3, 4e-3), (-0.6e-3, -6e-3)])
+def test_thresholds_known_offsets(tmp_path, preamp_offset, latch_offset):
+    code, figures = run_deck(tmp_path, "thresholds",
+                             {"preamp_offset": preamp_offset, "latch_offset": latch_offset})
+    assert code == 0
+    shift = 1000 * (latch_offset / 8 - preamp_offset)
+    assert figures["upper_error_mv"] == pytest.approx(shift, abs=0.13)
+    assert figures["lower_error_mv"] == pytest.approx(-shift, abs=0.13)
+    assert figures["upper_pin_error_mv"] == pytest.approx(shift, abs=0.13)
+
+
+# Print no error when the latch offset puts the trip outside the staircase
+def test_thresholds_unbracketed_trip_fails(tmp_path):
+    code, figures = run_deck(tmp_path, "thresholds",
+                             {"preamp_offset": 0, "latch_offset": 40e-3})
+    assert code != 0
+    assert "upper_error_mv" not in figures
+
+
+# Count wrong decisions when an offset pulls both edges inside the half-edge levels
+@pytest.mark.parametrize("wide", [0, 1])
+def test_decide_counts(tmp_path, wide):
+    code, figures = run_deck(tmp_path, "decide",
+                             {"preamp_offset": 0, "latch_offset": 0, "wide": wide})
+    assert code == 0
+    assert figures["errors"] == 0
+    band = 0.9 * (1 + 3 * wide) / 90
+    code, figures = run_deck(tmp_path, "decide",
+                             {"preamp_offset": 0.7 * band, "latch_offset": 0, "wide": wide})
+    assert code == 0
+
+    # Four of the eight levels lie at half an edge, each judged over two cycles
+    assert figures["errors"] == 8
