@@ -1,5 +1,7 @@
 * Bias loop gain, opened at the MN2 gate
 .include build/netlist/bias.spice
+.include build/netlist/detector.spice
+.include build/netlist/preamp.spice
 
 * Copy of the bias cell with MN2's gate on its own pin and a terminating copy of MN2 and R1
 * on NGATE. Keep it in step with xschem/bias.sch. The check below refuses a copy whose
@@ -82,24 +84,24 @@ XR1_LOAD VSS RTOP_LOAD VSS sky130_fd_pr__res_high_po_1p41 L=98 mult=1 m=1
 Vdd vdd 0 {vdd}
 Bcorner temperature 0 v=temper
 
-* Diode-connected loads
-.subckt load_diode D VSS
-XM1 D D VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* Loads: the detector with its IF input idle, and two preamps on a 0.9 V reference
+.subckt bias_loads VDD VSS IB_DET IB_UPPER IB_LOWER
+Rif if_in VSS 50
+xdetector VDD VSS if_in IB_DET vdet detector
+Vref reference VSS 0.9
+xupper VDD VSS reference reference reference reference IB_UPPER upper_p upper_n preamp
+xlower VDD VSS reference reference reference reference IB_LOWER lower_p lower_n preamp
 .ends
 
 * Cell as built
 xbias vdd 0 ib_det ib_upper ib_lower ready bias
 Vsense ib_upper ib_upper_load 0
-xload_det ib_det 0 load_diode
-xload_upper ib_upper_load 0 load_diode
-xload_lower ib_lower 0 load_diode
+xloads vdd 0 ib_det ib_upper_load ib_lower bias_loads
 
 * Open copy, DC closed through Lcut and the test signal on MN2's gate through Ccut
 xopen vdd 0 open_det open_upper open_lower open_ready ngate ngate_cut bias_open
 Vsense_open open_upper open_upper_load 0
-xopen_det open_det 0 load_diode
-xopen_upper open_upper_load 0 load_diode
-xopen_lower open_lower 0 load_diode
+xopen_loads vdd 0 open_det open_upper_load open_lower bias_loads
 Lcut ngate ngate_cut 1T
 Ccut inject ngate_cut 1T
 Vinject inject 0 dc 0 ac 1

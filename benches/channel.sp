@@ -36,6 +36,11 @@ xclk clk_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_2
 
 xchannel vdd 0 if_in vref clk wide up down ready channel
 
+* Tracker inputs, a kit gate on each output, on the bench supply
+xload_up up 0 0 vdd_bench vdd_bench up_load sky130_fd_sc_hd__inv_2
+xload_down down 0 0 vdd_bench vdd_bench down_load sky130_fd_sc_hd__inv_2
+xload_ready ready 0 0 vdd_bench vdd_bench ready_load sky130_fd_sc_hd__inv_2
+
 .control
 set num_threads=1
 save v(xchannel.vdet) v(vref) v(up) v(down) v(ready) i(Vdd) v(vdd)

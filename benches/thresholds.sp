@@ -43,6 +43,11 @@ xpre_lo vdd 0 vref vdet vref vband ib_lower lo_p lo_n preamp
 xlatch_hi vdd 0 clk hi_p hi_n up latch
 xlatch_lo vdd 0 clk lo_p lo_n down latch
 
+* Tracker inputs, a kit gate on each output
+xload_up up 0 0 vdd vdd up_load sky130_fd_sc_hd__inv_2
+xload_down down 0 0 vdd vdd down_load sky130_fd_sc_hd__inv_2
+xload_ready ready 0 0 vdd vdd ready_load sky130_fd_sc_hd__inv_2
+
 .control
 set num_threads=1
 save v(hi_p) v(hi_n) v(lo_p) v(lo_n) v(vref) v(vref_src) v(vdet) v(up) v(down) v(vdd)
