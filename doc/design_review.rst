@@ -114,7 +114,7 @@ project.
      - The current-good trip sits near half the local design current and
        tracks it. ``startup`` prints no figure unless ``ready`` stays low
        until the current and the detector have settled and then rises within
-       50 µs. ``channel`` counts ``ready`` low at a judged decision as an
+       100 µs. ``channel`` counts ``ready`` low at a judged decision as an
        error.
      - ``startup`` (``ready_us``) and ``channel``.
    * - 12
