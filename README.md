@@ -80,8 +80,8 @@ does.
 
 ## Sweeps
 
-The sweeps below take longer than CI allows. Their results are recorded in
-`doc/records/`.
+The sweeps below take longer than CI allows. Their output is recorded in
+`doc/records/` and summarised in `doc/sweeps.rst`.
 
 | Target | What it runs |
 |---|---|
