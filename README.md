@@ -33,10 +33,11 @@ by a double-pair preamp whose two pairs cross where `vdet - vref` equals
 
 ## Results
 
-The table below comes from the last whole `signoff run signoff/channel.toml`
-of this tree. Every figure is from the schematics (no cell is drawn yet),
-over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C)
-and fast (ff, 1.98 V, 85 C, low R and C).
+The table below comes from the last whole run, `signoff run
+signoff/channel.toml` as `.ci/run` ran it on a clean clone of this tree
+(SIGNOFF OPEN, 648 s on 8 cores). Every figure is from the schematics (no
+cell is drawn yet), over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V,
+-40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
