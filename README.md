@@ -53,6 +53,14 @@ cell is drawn yet), over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V,
 | Bias start-up, supply at 90 % to current at 90 % | 10 µs | 1.48 µs | slow |
 | Bias loop gain | -3 dB | -7.56 dB | slow |
 
+The noise figure is an estimate, because ngspice has no periodic noise
+analysis. The preamp and ladder parts come from `.noise` with `vdet` held at
+each of the four band edges. The detector part comes from `.noise` at the
+detector's operating point with no IF, where the follower conducts all the
+time, rather than at 200 mV peak. The latch part is not simulated: it is the
+input pair's thermal noise over its integration time, 4kT·γ·n·UT/(Cx·ΔV)
+with γ = 1, n = 1.5, Cx = 15 fF and ΔV = 0.4 V, divided by the preamp gain.
+
 The model, the tracker logic and its flow are not built yet, so their rows
 are open. `signoff/pending` lists every open row and part with its reason.
 
