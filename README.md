@@ -35,7 +35,7 @@ by a double-pair preamp whose two pairs cross where `vdet - vref` equals
 
 The table below comes from the last whole run, `signoff run
 signoff/channel.toml` as `.ci/run` ran it on a clean clone of this tree
-(SIGNOFF OPEN, 648 s on 8 cores). Every figure is from the schematics (no
+(SIGNOFF OPEN, 11 to 12 minutes on 8 cores). Every figure is from the schematics (no
 cell is drawn yet), over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V,
 -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
 
