@@ -35,6 +35,8 @@ echo "settle: 900 ns transient, steps at 300 ns and 600 ns"
 tran 50p 900n 0 50p
 
 * Final values over the last five carrier cycles before each step
+* The final value is read 290 ns after the step, so a drift slower than that (the 3 us gate
+* corner) is not counted. The detector keeps that drift under 0.5 mV.
 let start = -1
 let high = -1
 let low = -1

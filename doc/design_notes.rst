@@ -144,3 +144,9 @@ A failed measure voids a run
    A measure that finds no crossing makes ``signoff`` discard the run. The
    ``startup`` and ``settle`` benches take times from vector masks, and the
    decision benches read each sample against a sentinel value.
+
+Settling against a near final value
+   ``settle`` takes the final value 290 to 300 ns after each step, so a
+   drift slower than that is not counted. The detector's 3 µs gate corner
+   keeps its drift after a step under 0.5 mV, which is inside the 2 mV band.
+   This is a limit of the bench, and no own check covers the slow drift yet.

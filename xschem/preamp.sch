@@ -105,6 +105,7 @@ C {devices/lab_pin.sym} 840 -540 0 0 {name=l19 sig_type=std_logic lab=INB_N}
 C {devices/lab_pin.sym} 880 -570 0 1 {name=l20 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 880 -540 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 -510 0 1 {name=l22 sig_type=std_logic lab=TAIL_B}
+T {bias diode: W=4 L=4 takes the 4.6 uA from the bias, long for matching to the tails} 300 -460 0 0 0.2 0.2 {}
 T {tails: four times the diode, 18 uA each. L = 4 so the two tails match within about 2 %, which scales the band by the same share} 300 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -340 0 0 {name=MBIAS
 L=4
