@@ -10,6 +10,9 @@
 * Cases of 300 ns, three clock cycles each: IF peak amplitude and range
 * 1 200 mV narrow (hold), 2 100 mV narrow (down), 3 400 mV narrow (up), 4 no IF narrow (down),
 * 5 200 mV wide (hold), 6 100 mV wide (down), 7 400 mV wide (up)
+* Largest time step: 50 ps resolves a latch decision at ff, 1.98 V, -40 C, and 25 ps gives the same
+.param maxstep=50p
+.csparam maxstep={maxstep}
 .param vref_set=0.9
 .param calibrate=0
 
@@ -56,13 +59,13 @@ if level lt 0
   quit 1
 end
 set level = "$&level"
-echo "detector level at 200 mV peak: $level V"
+echo "level_v = $level"
 
 * Run the seven cases with the reference at that level
 alterparam calibrate=0
 alterparam vref_set = $level
 reset
-tran 0.1n 2100n 0 50p
+tran 0.1n 2100n 0 $&maxstep
 
 * Judge the last two decisions of each case
 compose want_up values 0 0 1 0 0 0 1

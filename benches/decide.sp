@@ -6,6 +6,9 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Band and test levels, in band edges from vref
+* Largest time step: 50 ps resolves a latch decision at ff, 1.98 V, -40 C, and 25 ps gives the same
+.param maxstep=50p
+.csparam maxstep={maxstep}
 .param vref_set=0.9
 .param band={vref_set*(1 + 3*wide)/90}
 .param l0=0.5 l1=1.5 l2=-0.5 l3=-1.5 l4=0.5 l5=-1.5 l6=1.5 l7=-0.5
@@ -71,7 +74,7 @@ echo "out_cm_v = $&out_cm"
 echo "input_vds_v = $&input_vds"
 
 * Run two clock cycles at each level
-tran 0.1n 1600n 0 0.2n
+tran 0.1n 1600n 0 $&maxstep
 
 * Judge each decision before the tracker's falling-edge sample
 compose levels values 0.5 1.5 (-0.5) (-1.5) 0.5 (-1.5) 1.5 (-0.5)

@@ -14,13 +14,20 @@ Vdd vdd 0 {vdd}
 Vclock clock_in 0 PULSE({vdd} 0 100n 1n 1n 49n 100n)
 xdrive clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* inputs through the preamp load resistance
+* inputs through the preamp's own loads, four units of 43.5 um a side
 * The sign flips 10 ns after each falling edge, which keeps the step out of the kick window
 * and leaves 40 ns for it to settle before the next decision.
 Vinp inp_source 0 PULSE({cm+vdiff/2} {cm-vdiff/2} 160n 1n 1n 99n 200n)
 Vinn inn_source 0 PULSE({cm-vdiff/2} {cm+vdiff/2} 160n 1n 1n 99n 200n)
-XRinp inp_source inp 0 sky130_fd_pr__res_high_po_1p41 l=433
-XRinn inn_source inn 0 sky130_fd_pr__res_high_po_1p41 l=433
+XRinp inp_source inp 0 sky130_fd_pr__res_high_po_1p41 l=174
+XRinn inn_source inn 0 sky130_fd_pr__res_high_po_1p41 l=174
+
+* the preamp's drain load on each input: one pair-A and one pair-B device, off
+Vpair_off pair_off 0 0.45
+XMload_pa inp pair_off pair_off 0 sky130_fd_pr__nfet_01v8_lvt L=1.6 W=100 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+XMload_pb inp pair_off pair_off 0 sky130_fd_pr__nfet_01v8_lvt L=1.6 W=100 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+XMload_na inn pair_off pair_off 0 sky130_fd_pr__nfet_01v8_lvt L=1.6 W=100 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+XMload_nb inn pair_off pair_off 0 sky130_fd_pr__nfet_01v8_lvt L=1.6 W=100 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
 
 * latch and the tracker's input
 xdut vdd_latch 0 clk inp inn q latch
@@ -30,7 +37,7 @@ xload q 0 0 vdd vdd q_load sky130_fd_sc_hd__inv_2
 set num_threads=1
 save clk q inp inn inp_source inn_source vlatch#branch
 echo "latch: transient over 8 clock cycles"
-tran 20p 860n 0 100p
+tran 20p 860n 0 25p
 echo "latch: measuring"
 
 let half = vdd/2
@@ -71,10 +78,10 @@ while k le cycles
   * compare Q at the falling edge with the input sign at the rising edge
   let t_input = t_rise - 1n
   let sign_in = 1
-  let q_level = -1
+  let q_level = -100
   meas tran sign_in find vd_source at=$&t_input
   meas tran q_level find v(q) at=$&t_fall
-  if q_level lt 0 or sign_in eq 1
+  if q_level lt -50 or sign_in eq 1
     let errors_valid = 0
   else
     if (q_level gt half) ne (sign_in gt 0)

@@ -5,10 +5,12 @@
 .include build/netlist/latch.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* Reference and staircase settings
+* Reference
 .param vref_set=0.9
-.param cycle=100n step=0.25m steps=16
-.param upper_start={vref_set} lower_start={vref_set} stair=0
+
+* Largest time step: 50 ps resolves a latch decision at ff, 1.98 V, -40 C, and 25 ps gives the same
+.param maxstep=50p
+.csparam maxstep={maxstep}
 
 * Supply and reference source
 Vdd vdd 0 {vdd}
@@ -18,17 +20,12 @@ Rref vref_src vref 100
 * Narrow range and clock from kit inverters
 Vwide wide_in 0 {vdd}
 xwide wide_in 0 0 vdd vdd wide sky130_fd_sc_hd__inv_2
-Vclk clk_in 0 pulse({vdd} 0 50n 1n 1n 49n {cycle})
+Vclk clk_in 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* Detector output: a swept level, then an upward and a downward staircase
-* Each level starts 2 ns after a falling clock edge and is judged one cycle later.
-* The first cycle repeats the first level, because the first decision after the operating point is not judged.
-* The staircase is off for the sweep, where a B-source's time is the swept value.
-Vsweep det_level 0 {vref_set}
-Bstair det_src det_level v = {stair}*({time < (steps + 1)*cycle ?
-+ upper_start - vref_set + step*max(0, floor((time - 2n)/cycle) - 1) :
-+ lower_start - vref_set - step*(floor((time - 2n)/cycle) - steps - 1)})
+* Detector output through a copy of its low-pass
+* The level is swept for the static crossings, then set once a cycle by the search below.
+Vsweep det_src 0 {vref_set}
 XRfilter det_src det_mid 0 sky130_fd_pr__res_high_po_1p41 L=5.5 mult=1 m=1
 XCfilter det_mid 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1
 XRoutput det_mid vdet 0 sky130_fd_pr__res_high_po_1p41 L=11 mult=1 m=1
@@ -71,75 +68,104 @@ if upper_x lt -0.5 or lower_x lt -0.5
   echo "thresholds: a preamp output never crosses zero"
   quit 1
 end
-echo "static crossings: upper $&upper_x V, lower $&lower_x V, pin at $pin V"
+set upper_x = "$&upper_x"
+set lower_x = "$&lower_x"
+echo "static crossings: upper $upper_x V, lower $lower_x V, pin at $pin V"
 
-* Centre a staircase on each crossing
-let upper_start = upper_x - 7.5*0.25m
-let lower_start = lower_x + 7.5*0.25m
-set upper_start = "$&upper_start"
-set lower_start = "$&lower_start"
-alterparam upper_start = $upper_start
-alterparam lower_start = $lower_start
-alterparam stair = 1
-reset
-tran 0.2n 3300n 0 1n
-
-* Read each latch one cycle after each level
+* Search each threshold by bisection, one decision a cycle, in one transient
+* The level for the decision at 50 ns + k*100 ns is set as the one before is read, 48 ns ahead.
+* The first decision after the operating point is not judged, so the run starts one cycle early.
+* Each search first checks that 10 mV either side of the static crossing decides oppositely,
+* then halves the 20 mV bracket eight times, to 0.08 mV.
+let first_level = $upper_x - 10m
+alter Vsweep dc = $&first_level
+stop when time = 198n
+tran 0.1n 2200n 0 $&maxstep
 let half = mean(v(vdd))/2
-let upper_last_low = -1
-let lower_last_low = -1
-let upper_ends = 0
-let lower_ends = 0
-let missing = 0
-let k = 0
-while k lt 32
-  let ts = 198n + k*100n
-  let up_now = -1
-  let down_now = -1
-  meas tran up_now find v(up) at=$&ts
-  meas tran down_now find v(down) at=$&ts
-  if up_now lt -0.5 or down_now lt -0.5
-    let missing = missing + 1
-  end
-  if k lt 16
-    if up_now lt half
-      let upper_last_low = k
-    end
-    if k eq 0 and up_now lt half
-      let upper_ends = upper_ends + 1
-    end
-    if k eq 15 and up_now gt half
-      let upper_ends = upper_ends + 1
-    end
+let cycle = 1
+let search = 0
+let trips = vector(2)
+let failed = 0
+while search lt 2
+  if search eq 0
+    let centre = $upper_x
+    let sense = 1
   else
-    if down_now lt half
-      let lower_last_low = k - 16
-    end
-    if k eq 16 and down_now lt half
-      let lower_ends = lower_ends + 1
-    end
-    if k eq 31 and down_now gt half
-      let lower_ends = lower_ends + 1
-    end
+    let centre = $lower_x
+    let sense = -1
   end
-  let k = k + 1
+  let low = centre - 10m*sense
+  let high = centre + 10m*sense
+  let step = 0
+  while step lt 10
+
+    * Read this cycle's decision at the stop
+    let last = length(time) - 1
+    if abs(time[last] - (98n + cycle*100n)) gt 1p
+      echo "thresholds: the run did not stop at the decision of cycle $&cycle"
+      quit 1
+    end
+    if search eq 0
+      let fired = v(up)[last] gt half
+    else
+      let fired = v(down)[last] gt half
+    end
+
+    * Check the bracket, then bisect
+    if step eq 0 and fired
+      let failed = 1
+    end
+    if step eq 1 and fired eq 0
+      let failed = 1
+    end
+    if step gt 1
+      if fired
+        let high = (low + high)/2
+      else
+        let low = (low + high)/2
+      end
+    end
+
+    * Set the next level
+    let next = (low + high)/2
+    if step eq 0
+      let next = high
+    end
+    if step eq 9 and search eq 0
+      let next = $lower_x + 10m
+    end
+    let trips[search] = (low + high)/2
+    let cycle = cycle + 1
+    let stop_time = 98n + cycle*100n
+    alter Vsweep dc = $&next
+    if cycle lt 21
+      stop when time = $&stop_time
+      resume
+    end
+    let step = step + 1
+  end
+  let search = search + 1
 end
 
-* Print errors only when both ends of each staircase decided oppositely
-if missing gt 0 or upper_ends lt 2 or lower_ends lt 2
-  echo "thresholds: staircase did not bracket a threshold ($&missing unread, ends $&upper_ends $&lower_ends)"
+* Print errors only when both ends of each bracket decided oppositely
+if failed
+  echo "thresholds: a search did not bracket its threshold"
   quit 1
 end
-let upper_trip = $upper_start + 0.25m*(upper_last_low + 0.5)
-let lower_trip = $lower_start - 0.25m*(lower_last_low + 0.5)
+let upper_trip = trips[0]
+let lower_trip = trips[1]
 let upper_error = 1000*(upper_trip - $source*91/90)
 let lower_error = 1000*(lower_trip - $source*89/90)
 let upper_pin_error = 1000*(upper_trip - $pin*91/90)
 let lower_pin_error = 1000*(lower_trip - $pin*89/90)
+let upper_dynamic = 1000*(upper_trip - $upper_x)
+let lower_dynamic = 1000*(lower_trip - $lower_x)
 echo "upper_error_mv = $&upper_error"
 echo "lower_error_mv = $&lower_error"
 echo "upper_pin_error_mv = $&upper_pin_error"
 echo "lower_pin_error_mv = $&lower_pin_error"
+echo "upper_dynamic_mv = $&upper_dynamic"
+echo "lower_dynamic_mv = $&lower_dynamic"
 
 .endc
 .end

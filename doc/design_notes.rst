@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first cut was built, with its
+Each entry is a design failure met while the channel was built, with its
 cause and the fix. Figures come from ``signoff sim`` runs on the schematics
 unless a note says otherwise.
 
@@ -40,6 +40,10 @@ Level spread with the real bias
    lvt CTAT diode left -35/+34 mV across corners. A standard-Vt diode and a
    smaller PTAT term bring it to -6/+12 mV.
 
+Level 28 mV above its centre
+   At 200 mV peak the detector gave 0.928 V at tt against 0.900 V. The PTAT
+   resistor went from 2 x 71 µm to 2 x 59 µm, which gives 0.8975 V at tt.
+
 Preamp
 ------
 
@@ -47,8 +51,10 @@ Gain below its budget
    The lvt pairs reach a gain of 8.2 at tt and 7.6 at slow from ``vdet``,
    against a budget of 9. The body effect at a 0.45 V source raises the
    slope factor to about 1.8, so gm/Id is near 21 /V at tt. Wider or shorter
-   devices at the same area did not help (8.7 at best). The latch offset
-   share is still 0.3 mV at ``vdet``. Open.
+   devices at the same area did not help (8.7 at best). Measured by
+   ``preamp_gain`` on the drawn preamp, with the real bias and a real latch
+   as its load, the gain is 7.95 at tt and 7.40 at slow. The latch offset
+   share is still about 0.3 mV at ``vdet``. Open, as ``preamp:spec:gain``.
 
 Output common mode low with the real bias
    The bias sets 4.6 µA rather than 4 µA at tt, so the 94 kΩ loads dropped
@@ -117,8 +123,106 @@ Slow decision at low common mode
    input common mode by 110 mV. The input pair W/L went from 6.7 to 27 at the
    same area, for 7.5 ns.
 
+Offset from the drawn latch
+   The first drawn latch decided 1 mV inputs the wrong way, from about
+   1 to 1.5 mV of offset. Every matched pair differed by a few hundredths of
+   a femtofarad (0.03 fF more from LATCH_P to EVAL, 0.1 fF on the inputs at
+   first). Grounded shields beside both input tracks brought the inputs to
+   0.017 fF. The clock buffer is not yet mirror-symmetric, and 1 mV at the
+   latch is 0.13 mV at ``vdet``. The latch's own row is set at 7 mV, which
+   is 1 mV at ``vdet`` behind the least preamp gain.
+
+Ladder
+------
+
+Band switches nearly open at slow
+   Standard-Vt switches of 1 µm passing 0.9 V barely conducted at ss,
+   1.62 V, -40 C, and the band took four cycles to settle after ``wide``
+   changed. lvt switches of 4 µm (NMOS) and 8 µm (PMOS) settle it within the
+   half cycle before the next decision. What is left of the settling is the
+   tap's Thevenin resistance (about 20 kΩ for TAP4) into the pair-B gates,
+   which a larger switch does not shorten.
+
+Thresholds
+----------
+
+Kickback against the threshold budget
+   The design budget is \|mean\| + 3.63 sigma ≤ 4 mV on each threshold at
+   tt and slow. With sigma near 0.92 mV, the mean must stay within 0.66 mV.
+   On the schematics the upper threshold at slow sat at -1.13 mV, of which
+   -0.95 mV was dynamic. Waveforms at the static crossing show why: the latch
+   edge pulls both preamp outputs down by about 0.2 V within a nanosecond,
+   and the upper preamp has both soft gate nodes (``vdet`` behind the
+   detector filter and ``vband`` behind its tap) on the OUTN side, so OUTN
+   is bootstrapped through the pair's gate-drain capacitance and falls
+   further. The latch then sees about +10 mV while it decides. The lower
+   preamp has one soft node on each side. These changes were tried, each
+   with ``thresholds`` at slow (and tt where noted) on the schematics:
+
+   1. Twice the tail current into half the load, in the first cut. The
+      dynamic part fell from about 1.75 mV to 0 to 1 mV.
+   2. 150 fF on each preamp output, or 200 fF and 500 fF between them. The
+      upper threshold improved by 0.13 to 0.25 mV, but the lower one moved
+      from +0.31 to between +0.94 and +1.06 mV.
+   3. A 20 x 20 µm ``vband`` decoupling cap. Upper -0.87 mV, lower -0.11 mV.
+      It slowed the band after a range change to a time constant near
+      44 ns, so the band was still one narrow edge off at the first decision
+      at slow and hot, and ``switching`` counted an error. Dropped.
+   4. Pair devices of 100/3.2 µm instead of 100/1.6 µm, for twice the area
+      and a sigma near 0.76 mV. With a 20 x 20 µm ``vband`` cap the means
+      were -0.62 and +0.27 mV, but the larger pair-A gates slowed the
+      detector to a 76 ns fall at slow (66 ns with its output resistor
+      halved), against 60 ns. Dropped.
+   5. Charge cancellation in the latch: a dummy lvt device on each input
+      with its source and drain on EVAL, which releases its channel charge
+      as the input pair draws its own. At slow, W of 2.5, 5, 10 and 20 µm
+      moved the upper threshold to -0.43, +0.07, +0.57 and +0.67 mV. At tt,
+      5 µm already over-cancelled (+0.85 mV upper, -0.63 mV lower). No size
+      held both corners, so it was not built.
+   6. A latch input pair of half the area. The upper threshold improved by
+      0.25 mV, while the latch's own offset rose by 40 %.
+
+   On the extracted cells the nominal means are -0.55 and -0.64 mV at tt,
+   and -0.03 and -0.82 mV at slow, so the lower threshold at slow sets the
+   budget. The figures of the 30- and 300-sample runs are in the sweeps
+   document. The budget stays open.
+
 Benches
 -------
+
+Decisions unresolved at fast and cold
+   With a 0.2 ns largest step, ``decide`` got 15 of 16 decisions wrong at
+   ff, 1.98 V, -40 C. Gear integration at 0.2 ns and 0.1 ns still moved the
+   upper threshold there by one 0.125 mV step against 50 ps. Trapezoidal
+   integration at 50 ps and 25 ps gave the same thresholds, so every
+   decision bench uses 50 ps.
+
+Threshold search window
+   The staircase covered ±1.875 mV about the static crossing. It now
+   brackets over ±10 mV in three passes (2.5, 0.5 and 0.1 mV), which also
+   costs fewer cycles than one fine staircase.
+
+Latch noise from constants
+   The latch share assumed gm/Id of 25.8 /V. The ``noise`` bench now times
+   the integration window in a transient at the corner (about 160 ps at
+   slow, from the tail switch turning on to the drains 0.4 V below their
+   peak) and takes the input pair's noise from ``.noise`` at the bias it has
+   halfway through. The edge lifts the drains about 0.4 V above the supply,
+   so the fall is counted from the peak. The share is 0.24 mV at the latch
+   input at slow, 0.04 mV at ``vdet``.
+
+Switching bench that tested the preamp instead
+   The first ``switching`` bench stepped ``vdet`` by 75 mV at the same edge
+   as a change of range, from a level that held the lower preamp 0.53 V into
+   saturation the other way. At slow and hot its output was still
+   recovering at the next decision, while the band had settled to 1 mV. The
+   levels are now ordered so that no change reverses a preamp out of
+   saturation, and the bench prints how far the band still was from its
+   settled value at the first decision.
+
+Sentinel below zero
+   ``latch.sp`` took any negative Q as a failed measure, and Q settles a few
+   nV below zero. The sentinel is now -100 V.
 
 A staircase source swept in DC
    A B-source's ``time`` is the swept value in a ``.dc`` sweep, so the

@@ -5,9 +5,11 @@ The plan of the channel was reviewed before any circuit existed, from the
 requirements and the plan alone. The reviewers worked concrete cases through
 it (normal operation, limits and mode changes, and the budgets), and the plan
 was changed for each finding below. No limit was eased. A second reading of
-the plan and the specification added cases 11 and 12. The last column names
-the bench, make target or pending item that covers each finding in this
-project.
+the plan and the specification added cases 11 and 12. Cases 13 to 19 come
+from a review of the first circuit, run at the locked corners, at five
+crossings of the ranges and in cases that no bench made. The last column
+names the bench, make target or pending item that covers each finding in
+this project.
 
 .. list-table::
    :header-rows: 1
@@ -125,4 +127,80 @@ project.
      - serious
      - ``decide`` runs on the netlists extracted in the same run, fails when
        one is missing, and prints where each netlist came from.
-     - With the layouts (pending, ``decide_extracted``).
+     - ``decide`` and every other channel bench, through the ``layout`` keys
+       of the preamp, latch and ladder in ``signoff/channel.toml``. The run
+       fails when a GDS is missing, and its last line names the cells that are
+       still schematic. ``preamp_pairs`` and ``latch_pairs`` print the
+       extracted capacitance and clock coupling of each matched net pair.
+   * - 13
+     - At ff, 1.98 V, -40 C with low R and C, ``decide`` with a 0.2 ns
+       largest step got 15 of 16 decisions wrong, and ``thresholds`` (1 ns)
+       read up to 1.25 mV off. The latch regenerates in about 100 ps there.
+     - serious (measurement)
+     - Every bench that judges a decision (``channel``, ``decide``,
+       ``thresholds``, ``switching``) takes a largest step of 50 ps, set by
+       the ``maxstep`` parameter. Gear integration at 0.2 and 0.1 ns was
+       tried and still moved the upper threshold by one 0.125 mV step.
+     - ``make step-check`` runs ``decide``, ``switching`` and
+       ``thresholds`` at fast_cold with 50 and 25 ps and records both in
+       ``doc/records/step-check.txt``.
+   * - 14
+     - The threshold staircase spanned ±1.875 mV about the static crossing,
+       and the upper threshold at slow already used 1 mV of it.
+     - serious (measurement)
+     - ``thresholds`` brackets over ±10 mV in 2.5 mV steps, then refines in
+       0.5 mV and 0.1 mV steps, each pass checking that its ends decide
+       oppositely. It prints the dynamic part of each offset
+       (``upper_dynamic_mv``, ``lower_dynamic_mv``).
+     - ``thresholds``, and its known-answer tests on stub cells.
+   * - 15
+     - The latch noise share came from assumed constants (gm/Id of 25.8 /V),
+       while the latch input pair runs at about 7.4 /V.
+     - moderate
+     - ``noise`` times the latch's integration window in a transient at the
+       same corner, biases a replica of the input device where the window is
+       halfway, and takes its input-referred noise from ``.noise`` over a
+       bandwidth of 1/(2T).
+     - ``noise`` (``latch_mv``). The window measure has no known-answer test
+       yet (pending, ``bench_tests``).
+   * - 16
+     - The latch kicks the preamp outputs by 0.35 V in common mode at each
+       edge and ``vdet`` by 22 to 50 mV. The upper threshold at slow carried
+       -1.0 mV of dynamic offset, and \|mean\| + 3.63 sigma was 4.6 mV.
+     - serious
+     - The kick was traced to the soft gate nodes (``vdet`` and ``vband``)
+       that both sit on the OUTN side of the upper preamp. Six changes were
+       tried (design notes, threshold budget). None met the budget at both
+       tt and slow without breaking another row, so the kick itself is not
+       reduced. The drawn latch is mirror-symmetric with the clock on its
+       axis, and its matched pairs differ by less than 0.02 fF.
+     - ``thresholds`` on the extracted cells; ``preamp_pairs`` and
+       ``latch_pairs``; ``make mismatch300``. The budget stays open
+       (pending, ``threshold_budget``).
+   * - 17
+     - The detector gave 0.928 V at 200 mV peak at tt, against 0.900 V, and
+       ``channel`` printed it only as text.
+     - moderate
+     - The PTAT resistor of the follower bias went from 2 x 71 to
+       2 x 59 µm. ``channel`` prints the level as ``level_v``.
+     - ``channel`` (``level_v``) at every corner of the configuration and at
+       the crossed corners.
+   * - 18
+     - The preamps put 0.70 to 1.30 V on the latch, but the latch was
+       characterised over 0.65 to 1.1 V from a 98 kΩ source, and
+       ``latch.sp`` lost its figure when Q settled a few nV below zero.
+     - moderate
+     - The sentinel is -100 V. ``make latch-check`` covers 0.65 to 1.35 V at
+       the five corners, through the preamp's own four load units, with a
+       pair-A and a pair-B drain on each input.
+     - ``make latch-check``; ``latch_decision`` on the drawn latch.
+   * - 19
+     - The band switches (W 1 µm, L 0.15 µm, standard Vt) barely conducted
+       at ss, 1.62 V, -40 C. After ``wide`` rose the band read 1.16 to 1.60
+       narrow edges for four cycles against 4.
+     - serious
+     - lvt switches, 4 µm NMOS and 8 µm PMOS. A larger ``vband`` decoupling
+       cap was tried and dropped, because it slowed the band past half a
+       cycle.
+     - ``switching`` with the project's own row ``band_switching`` at every
+       corner of the configuration; it also prints ``band_residual_edges``.

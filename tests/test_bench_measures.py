@@ -1,5 +1,6 @@
 # Bench measure tests on stub cells
 
+import math
 import os
 import re
 import subprocess
@@ -17,6 +18,7 @@ def run_deck(tmp_path, bench, params):
     deck = open(os.path.join(ROOT, "benches", f"{bench}.sp")).read()
     title, body = deck.split("\n", 1)
     body = CELL_INCLUDE.sub("", body)
+    params = {"preamp_offset": 0, "latch_offset": 0, "band_lag": 1e-12, **params}
     header = [
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
         ".temp 27",
@@ -42,15 +44,20 @@ def test_thresholds_known_offsets(tmp_path, preamp_offset, latch_offset):
                              {"preamp_offset": preamp_offset, "latch_offset": latch_offset})
     assert code == 0
     shift = 1000 * (latch_offset / 8 - preamp_offset)
-    assert figures["upper_error_mv"] == pytest.approx(shift, abs=0.13)
-    assert figures["lower_error_mv"] == pytest.approx(-shift, abs=0.13)
-    assert figures["upper_pin_error_mv"] == pytest.approx(shift, abs=0.13)
+    assert figures["upper_error_mv"] == pytest.approx(shift, abs=0.06)
+    assert figures["lower_error_mv"] == pytest.approx(-shift, abs=0.06)
+    assert figures["upper_pin_error_mv"] == pytest.approx(shift, abs=0.06)
+
+    # Only the latch offset is dynamic: the static crossing carries the preamp's
+    dynamic = 1000 * latch_offset / 8
+    assert figures["upper_dynamic_mv"] == pytest.approx(dynamic, abs=0.06)
+    assert figures["lower_dynamic_mv"] == pytest.approx(-dynamic, abs=0.06)
 
 
-# Print no error when the latch offset puts the trip outside the staircase
+# Print no error when the latch offset puts the trip outside the 20 mV window
 def test_thresholds_unbracketed_trip_fails(tmp_path):
     code, figures = run_deck(tmp_path, "thresholds",
-                             {"preamp_offset": 0, "latch_offset": 40e-3})
+                             {"preamp_offset": 0, "latch_offset": 100e-3})
     assert code != 0
     assert "upper_error_mv" not in figures
 
@@ -69,3 +76,37 @@ def test_decide_counts(tmp_path, wide):
 
     # Four of the eight levels lie at half an edge, each judged over two cycles
     assert figures["errors"] == 8
+
+
+# Count the half-edge levels of the narrow range that an offset pulls inside the band
+def test_switching_counts(tmp_path):
+    code, figures = run_deck(tmp_path, "switching", {})
+    assert code == 0
+    assert figures["errors"] == 0
+
+    # Six judged decisions sit at half an edge of the narrow range
+    code, figures = run_deck(tmp_path, "switching", {"preamp_offset": 7e-3})
+    assert code == 0
+    assert figures["errors"] == 6
+
+
+# Read the band's distance from its settled value, at most 0.31 edges behind a 20 ns lag
+def test_switching_band_residual(tmp_path):
+    code, figures = run_deck(tmp_path, "switching", {})
+    assert code == 0
+    assert figures["band_residual_edges"] < 0.01
+
+    # The 35 mV step down to 0.9 V is the largest jump, 3.46 edges, with 48.5 ns to decay
+    code, figures = run_deck(tmp_path, "switching", {"band_lag": 20e-9})
+    assert code == 0
+    assert figures["errors"] == 0
+    expected = 0.035 * 89 / 90 / (0.9 / 90) * math.exp(-48.5 / 20)
+    assert figures["band_residual_edges"] == pytest.approx(expected, rel=0.1)
+
+
+# Count wrong decisions when the band lags by far more than a cycle
+def test_switching_slow_band(tmp_path):
+    code, figures = run_deck(tmp_path, "switching", {"band_lag": 2e-6})
+    assert code == 0
+    assert figures["errors"] >= 2
+    assert figures["band_residual_edges"] > 0.1

@@ -125,9 +125,9 @@ C {devices/lab_pin.sym} 820 -490 0 1 {name=l21 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 780 -460 0 0 {name=l22 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 820 -460 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l24 sig_type=std_logic lab=REPLICA}
-T {PTAT term: 2 x 71 um, 33 kohm, 0.17 V at 5 uA, sets VDET to 0.9 V at 200 mV peak} 760 -360 0 0 0.2 0.2 {}
+T {PTAT term: 2 x 59 um, 27 kohm, 0.14 V at 5 uA, sets VDET to 0.9 V at 200 mV peak} 760 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 800 -260 0 0 {name=R1[0:1]
-L=71
+L=59
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}

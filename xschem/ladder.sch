@@ -57,11 +57,11 @@ C {devices/lab_pin.sym} 580 -470 0 0 {name=l8 sig_type=std_logic lab=WIDE}
 C {devices/lab_pin.sym} 620 -500 0 1 {name=l9 sig_type=std_logic lab=WIDE_B}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -440 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {narrow range gate, on while WIDE is low: 1 um keeps its resistance far below the tap's; it carries no DC} 800 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -560 0 0 {name=MN2
+T {narrow range gate, on while WIDE is low: lvt and 4/8 um wide, because standard-Vt 1 um gates barely conduct at 0.9 V at ss, 1.62 V, -40 C and the band took four cycles to settle} 800 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -560 0 0 {name=MN2
 L=0.15
-W=1
-nf=1
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,17 +69,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -560 0 0 {name=l12 sig_type=std_logic lab=WIDE_B}
 C {devices/lab_pin.sym} 860 -590 0 1 {name=l13 sig_type=std_logic lab=TAP1}
 C {devices/lab_pin.sym} 860 -560 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 -530 0 1 {name=l15 sig_type=std_logic lab=VBAND}
-C {sky130_fd_pr/pfet_01v8.sym} 840 -460 0 0 {name=MP2
-L=0.15
-W=1
-nf=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -460 0 0 {name=MP2
+L=0.35
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,7 +87,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -460 0 0 {name=l16 sig_type=std_logic lab=WIDE}
@@ -95,10 +95,10 @@ C {devices/lab_pin.sym} 860 -490 0 1 {name=l17 sig_type=std_logic lab=TAP1}
 C {devices/lab_pin.sym} 860 -460 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 -430 0 1 {name=l19 sig_type=std_logic lab=VBAND}
 T {wide range gate, on while WIDE is high} 1040 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -560 0 0 {name=MN3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -560 0 0 {name=MN3
 L=0.15
-W=1
-nf=1
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,17 +106,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 -560 0 0 {name=l20 sig_type=std_logic lab=WIDE}
 C {devices/lab_pin.sym} 1100 -590 0 1 {name=l21 sig_type=std_logic lab=TAP4}
 C {devices/lab_pin.sym} 1100 -560 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 -530 0 1 {name=l23 sig_type=std_logic lab=VBAND}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -460 0 0 {name=MP3
-L=0.15
-W=1
-nf=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -460 0 0 {name=MP3
+L=0.35
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,23 +124,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 -460 0 0 {name=l24 sig_type=std_logic lab=WIDE_B}
 C {devices/lab_pin.sym} 1100 -490 0 1 {name=l25 sig_type=std_logic lab=TAP4}
 C {devices/lab_pin.sym} 1100 -460 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1100 -430 0 1 {name=l27 sig_type=std_logic lab=VBAND}
-T {decoupling: 10 x 10 um MIM, about 200 fF, so VBAND follows VREF at high frequency and the pair B gates see a low impedance} 1240 -620 0 0 0.2 0.2 {}
+T {decoupling: 10 x 10 um MIM, about 200 fF, so VBAND follows a reference step at once. A larger cap holds it better against the latch kick, but slows the band after a range change past half a cycle at slow} 1240 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -500 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -530 0 0 {name=l28 sig_type=std_logic lab=VBAND}
 C {devices/lab_pin.sym} 1300 -470 0 0 {name=l29 sig_type=std_logic lab=VREF}
-T {estimated wire loads} 40 -360 0 0 0.25 0.25 {}
-C {devices/parax_cap.sym} 100 -280 0 0 {name=C2 gnd=VSS value=6f m=1}
-C {devices/lab_pin.sym} 100 -290 0 0 {name=l30 sig_type=std_logic lab=VBAND}
-C {devices/parax_cap.sym} 200 -280 0 0 {name=C3 gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 200 -290 0 0 {name=l31 sig_type=std_logic lab=TAP1}
-C {devices/parax_cap.sym} 300 -280 0 0 {name=C4 gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 300 -290 0 0 {name=l32 sig_type=std_logic lab=TAP4}
-C {devices/parax_cap.sym} 400 -280 0 0 {name=C5 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 400 -290 0 0 {name=l33 sig_type=std_logic lab=WIDE_B}

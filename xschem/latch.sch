@@ -640,30 +640,3 @@ C {devices/lab_pin.sym} 2180 -440 0 0 {name=l121 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 2220 -470 0 1 {name=l122 sig_type=std_logic lab=STACK_QB}
 C {devices/lab_pin.sym} 2220 -440 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 -410 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 40 -180 0 0 0.25 0.25 {}
-C {devices/parax_cap.sym} 100 -100 0 0 {name=C1 gnd=VSS value=4f m=1}
-C {devices/lab_pin.sym} 100 -110 0 0 {name=l125 sig_type=std_logic lab=EVAL}
-C {devices/parax_cap.sym} 200 -100 0 0 {name=C2 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 200 -110 0 0 {name=l126 sig_type=std_logic lab=CLKB}
-C {devices/parax_cap.sym} 300 -100 0 0 {name=C3 gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 300 -110 0 0 {name=l127 sig_type=std_logic lab=TAIL}
-C {devices/parax_cap.sym} 400 -100 0 0 {name=C4 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 400 -110 0 0 {name=l128 sig_type=std_logic lab=DRAIN_P}
-C {devices/parax_cap.sym} 500 -100 0 0 {name=C5 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 500 -110 0 0 {name=l129 sig_type=std_logic lab=DRAIN_N}
-C {devices/parax_cap.sym} 600 -100 0 0 {name=C6 gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 600 -110 0 0 {name=l130 sig_type=std_logic lab=LATCH_P}
-C {devices/parax_cap.sym} 700 -100 0 0 {name=C7 gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 700 -110 0 0 {name=l131 sig_type=std_logic lab=LATCH_N}
-C {devices/parax_cap.sym} 800 -100 0 0 {name=C8 gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 800 -110 0 0 {name=l132 sig_type=std_logic lab=BUF_P}
-C {devices/parax_cap.sym} 900 -100 0 0 {name=C9 gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 900 -110 0 0 {name=l133 sig_type=std_logic lab=BUF_N}
-C {devices/parax_cap.sym} 1000 -100 0 0 {name=C10 gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 1000 -110 0 0 {name=l134 sig_type=std_logic lab=SET_B}
-C {devices/parax_cap.sym} 1100 -100 0 0 {name=C11 gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 1100 -110 0 0 {name=l135 sig_type=std_logic lab=RESET_B}
-C {devices/parax_cap.sym} 1200 -100 0 0 {name=C12 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1200 -110 0 0 {name=l136 sig_type=std_logic lab=Q}
-C {devices/parax_cap.sym} 1300 -100 0 0 {name=C13 gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 1300 -110 0 0 {name=l137 sig_type=std_logic lab=QB}

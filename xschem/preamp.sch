@@ -161,14 +161,3 @@ C {devices/lab_pin.sym} 640 -340 0 0 {name=l31 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 680 -370 0 1 {name=l32 sig_type=std_logic lab=TAIL_B}
 C {devices/lab_pin.sym} 680 -340 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 -310 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 40 -220 0 0 0.25 0.25 {}
-C {devices/parax_cap.sym} 100 -140 0 0 {name=C1 gnd=VSS value=12f m=1}
-C {devices/lab_pin.sym} 100 -150 0 0 {name=l35 sig_type=std_logic lab=OUTP}
-C {devices/parax_cap.sym} 200 -140 0 0 {name=C2 gnd=VSS value=12f m=1}
-C {devices/lab_pin.sym} 200 -150 0 0 {name=l36 sig_type=std_logic lab=OUTN}
-C {devices/parax_cap.sym} 300 -140 0 0 {name=C3 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 300 -150 0 0 {name=l37 sig_type=std_logic lab=TAIL_A}
-C {devices/parax_cap.sym} 400 -140 0 0 {name=C4 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 400 -150 0 0 {name=l38 sig_type=std_logic lab=TAIL_B}
-C {devices/parax_cap.sym} 500 -140 0 0 {name=C5 gnd=VSS value=4f m=1}
-C {devices/lab_pin.sym} 500 -150 0 0 {name=l39 sig_type=std_logic lab=IBIAS}

@@ -8,9 +8,11 @@ Rupper IB_UPPER VSS 100k
 Rlower IB_LOWER VSS 100k
 .ends
 
-* Ladder: an exact ratio, drawing no current from VREF
+* Ladder: an exact ratio, drawing no current from VREF, behind a lag of band_lag seconds
 .subckt ladder VDD VSS VREF WIDE VBAND
-Bband VBAND VSS v = v(VREF)*(1 - (v(WIDE) > 0.9 ? 4 : 1)/90)
+Bband BAND_EXACT VSS v = v(VREF)*(1 - (v(WIDE) > 0.9 ? 4 : 1)/90)
+Rlag BAND_EXACT VBAND {band_lag*1e12}
+Clag VBAND VSS 1p
 .ends
 
 * Preamp: gain 8 with a known input offset
