@@ -10,7 +10,7 @@
 * Cases of 300 ns, three clock cycles each: IF peak amplitude and range
 * 1 200 mV narrow (hold), 2 100 mV narrow (down), 3 400 mV narrow (up), 4 no IF narrow (down),
 * 5 200 mV wide (hold), 6 100 mV wide (down), 7 400 mV wide (up)
-* Largest time step: 50 ps resolves a latch decision at ff, 1.98 V, -40 C, and 25 ps gives the same
+* Largest time step: 50 ps follows the 500 MHz IF and resolves a latch decision at ff, 1.98 V, -40 C
 .param maxstep=50p
 .csparam maxstep={maxstep}
 .param vref_set=0.9

@@ -6,8 +6,8 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Band and test levels, in band edges from vref
-* Largest time step: 50 ps resolves a latch decision at ff, 1.98 V, -40 C, and 25 ps gives the same
-.param maxstep=50p
+* Time steps: largest step, and the spacing of the breakpoints after each rising clock edge
+.param maxstep=0.5n brkstep=100p
 .csparam maxstep={maxstep}
 .param vref_set=0.9
 .param band={vref_set*(1 + 3*wide)/90}
@@ -33,6 +33,21 @@ XRfilter det_src det_mid 0 sky130_fd_pr__res_high_po_1p41 L=5.5 mult=1 m=1
 XCfilter det_mid 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1
 XRoutput det_mid vdet 0 sky130_fd_pr__res_high_po_1p41 L=11 mult=1 m=1
 Cwire vdet 0 45f
+
+* Force fine steps through each decision
+* A breakpoint every brkstep from 0.2 ns before each rising clock edge holds the step near
+* brkstep/10 while the latches regenerate, and the step may grow to maxstep elsewhere.
+* The source drives only its own resistor.
+Vbreak breakpoints 0 pwl(0 0 {49.8n + 0*brkstep} 0 {49.8n + 1*brkstep} 0 {49.8n + 2*brkstep} 0
++ {49.8n + 3*brkstep} 0 {49.8n + 4*brkstep} 0 {49.8n + 5*brkstep} 0 {49.8n + 6*brkstep} 0
++ {49.8n + 7*brkstep} 0 {49.8n + 8*brkstep} 0 {49.8n + 9*brkstep} 0 {49.8n + 10*brkstep} 0
++ {49.8n + 11*brkstep} 0 {49.8n + 12*brkstep} 0 {49.8n + 13*brkstep} 0 {49.8n + 14*brkstep} 0
++ {49.8n + 15*brkstep} 0 {49.8n + 16*brkstep} 0 {49.8n + 17*brkstep} 0 {49.8n + 18*brkstep} 0
++ {49.8n + 19*brkstep} 0 {49.8n + 20*brkstep} 0 {49.8n + 21*brkstep} 0 {49.8n + 22*brkstep} 0
++ {49.8n + 23*brkstep} 0 {49.8n + 24*brkstep} 0 {49.8n + 25*brkstep} 0 {49.8n + 26*brkstep} 0
++ {49.8n + 27*brkstep} 0 {49.8n + 28*brkstep} 0 {49.8n + 29*brkstep} 0 {49.8n + 30*brkstep} 0
++ {49.8n + 31*brkstep} 0 {49.8n + 32*brkstep} 0 100n 0) r=0
+Rbreak breakpoints 0 1k
 
 * Channel without its detector
 xbias vdd 0 ib_det ib_upper ib_lower ready bias
