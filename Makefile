@@ -43,9 +43,11 @@ build/gds/%.gds: layout/%.tcl
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Run the whole sign-off
-signoff: netlist
-	signoff run $(CONFIG)
+# Run the whole sign-off of every configuration
+signoff: netlist layout
+	for config in signoff/channel.toml signoff/preamp.toml signoff/latch.toml signoff/ladder.toml; do \
+	  signoff run $$config || exit 1; \
+	done
 
 # Run the project's own tests
 test:

@@ -193,9 +193,14 @@ Benches
 Decisions unresolved at fast and cold
    With a 0.2 ns largest step, ``decide`` got 15 of 16 decisions wrong at
    ff, 1.98 V, -40 C. Gear integration at 0.2 ns and 0.1 ns still moved the
-   upper threshold there by one 0.125 mV step against 50 ps. Trapezoidal
-   integration at 50 ps and 25 ps gave the same thresholds, so every
-   decision bench uses 50 ps.
+   upper threshold there by a search step against 50 ps, and on the
+   extracted cells 50 ps and 25 ps differed by 0.16 mV. A uniform 50 ps step
+   also made ``thresholds`` take about 80 s of CPU a run on the extracted
+   cells. The decision benches now place a breakpoint every 100 ps through
+   the first 3 ns after each rising edge, where ngspice holds the step near
+   a tenth of the breakpoint spacing, and allow 0.5 ns elsewhere. That run
+   takes about 18 s, and halving both steps moves the upper threshold at
+   fast_cold by 0.08 mV and changes no decision.
 
 Threshold search window
    The staircase covered ±1.875 mV about the static crossing. It now

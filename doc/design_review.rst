@@ -137,13 +137,16 @@ this project.
        largest step got 15 of 16 decisions wrong, and ``thresholds`` (1 ns)
        read up to 1.25 mV off. The latch regenerates in about 100 ps there.
      - serious (measurement)
-     - Every bench that judges a decision (``channel``, ``decide``,
-       ``thresholds``, ``switching``) takes a largest step of 50 ps, set by
-       the ``maxstep`` parameter. Gear integration at 0.2 and 0.1 ns was
-       tried and still moved the upper threshold by one 0.125 mV step.
+     - ``decide``, ``switching`` and ``thresholds`` put a breakpoint every
+       100 ps (``brkstep``) from 0.2 ns before to 3 ns after each rising
+       clock edge, which holds the step near 10 ps while the latches
+       regenerate, and allow 0.5 ns (``maxstep``) elsewhere. ``channel``
+       keeps 50 ps throughout for its 500 MHz IF. Gear integration at 0.2
+       and 0.1 ns was tried and moved the upper threshold by a step.
      - ``make step-check`` runs ``decide``, ``switching`` and
-       ``thresholds`` at fast_cold with 50 and 25 ps and records both in
-       ``doc/records/step-check.txt``.
+       ``thresholds`` at fast_cold as built and with both steps halved, and
+       records both in ``doc/records/step-check.txt``. No decision changed,
+       and the upper threshold moved by 0.08 mV (one step of the search).
    * - 14
      - The threshold staircase spanned ±1.875 mV about the static crossing,
        and the upper threshold at slow already used 1 mV of it.
