@@ -196,7 +196,10 @@ this project.
      - The sentinel is -100 V. ``make latch-check`` covers 0.65 to 1.35 V at
        the five corners, through the preamp's own four load units, with a
        pair-A and a pair-B drain on each input.
-     - ``make latch-check``; ``latch_decision`` on the drawn latch.
+     - ``make latch-check`` on the drawn latch: every ±10 mV decision right,
+       at most 4.9 ns. It runs no mismatch, so the offset sigma over that
+       range is not measured. ``latch_decision`` is the drawn latch's own
+       row.
    * - 19
      - The band switches (W 1 µm, L 0.15 µm, standard Vt) barely conducted
        at ss, 1.62 V, -40 C. After ``wide`` rose the band read 1.16 to 1.60

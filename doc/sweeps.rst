@@ -3,41 +3,85 @@ Recorded sweeps
 
 These sweeps run longer than CI allows. Each is a make target that writes
 its full output to ``doc/records/``. Every figure below was read from those
-records, comes from the schematics, and was made on the tree of this
-commit.
+records and was made on the tree of this commit, with the preamp, the latch
+and the ladder extracted from their layouts and the detector and the bias as
+schematics.
 
 Threshold mismatch, 300 samples
 -------------------------------
 
-``make mismatch300`` runs ``thresholds`` with 300 fixed-seed mismatch
-samples at tt and at slow, in the narrow range with the reference at
-900 mV. Errors are taken against the reference source. All 600 runs found
-both thresholds inside their search window.
+MISMATCH_SECTION
+
+Crossed corners
+---------------
+
+``make crossed-corners`` runs ``channel``, ``decide``, ``switching``,
+``settle``, ``startup`` and ``bias_loop`` at five crossings of the ranges.
+Two of them (slow_hot and fast_cold) are corners of the configuration, so CI
+runs every row without a named corner there too. The other three are
+corners of ``sweeps/crossed.toml``, which includes the configuration.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Upper error range
-     - Upper sigma
-     - Lower error range
-     - Lower sigma
-   * - tt
-     - -3.58 to 2.01 mV
-     - 0.93 mV
-     - -4.06 to 1.84 mV
-     - 0.92 mV
-   * - slow
-     - -4.29 to 1.35 mV
-     - 0.92 mV
-     - -3.03 to 2.87 mV
-     - 0.92 mV
+   * - Crossing
+     - Process, supply, temperature, R and C
+   * - slow_hot
+     - ss, 1.62 V, 85 C, high
+   * - fast_cold
+     - ff, 1.98 V, -40 C, low
+   * - ss_cold_low_rc
+     - ss, 1.62 V, -40 C, low
+   * - ff_hot_high_rc
+     - ff, 1.98 V, 85 C, high
+   * - tt_low_hot
+     - tt, 1.62 V, 85 C, nominal
 
-Judged as 3 sigma about the mean, the worst upper threshold is -3.98 mV (at
-slow) and the worst lower threshold -3.56 mV (at tt), against the limit of
-±5 mV. The design budget of \|mean\| + 3.63 sigma ≤ 4 mV is missed at slow
-on the upper threshold (1.2 + 3.35 = 4.6 mV), because the latch kick still
-leaves about 1 mV of dynamic offset there (see the design notes).
+Every row holds at every crossing: no wrong decision in ``channel``,
+``decide`` or ``switching``, settling within 48.0 ns (ff_hot_high_rc, fall),
+start-up within 1.12 µs (slow_hot) and a loop gain of at most -7.49 dB
+(ss_cold_low_rc). These budgets of the plan are missed there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - Worst
+     - Where
+   * - Input-pair Vds, wide range (``decide.input_vds_v``)
+     - ≥ 0.15 V at 1.62 V, 85 C
+     - 0.074 V
+     - tt_low_hot (0.077 V at slow_hot)
+   * - Preamp output common mode (``decide.out_cm_v``)
+     - ≥ 0.65 V at 1.62 V, 85 C
+     - 0.704 V (met)
+     - slow_hot
+   * - Ripple at ``vdet`` before a decision (``channel.ripple_mv``)
+     - ≤ 1 mV
+     - 1.61 mV
+     - fast_cold
+   * - Kick at ``vdet`` over a cycle (``channel.kick_mv``)
+     - none
+     - 66 mV
+     - fast_cold
+   * - Band distance from settled at the first decision after a change, in narrow edges (``switching.band_residual_edges``)
+     - none
+     - 0.81
+     - slow_hot
+
+The detector level at 200 mV peak (``channel.level_v``) runs from 0.885 V
+(tt_low_hot) to 0.908 V (fast_cold) over the five crossings, against
+0.8975 V at tt.
+
+Time step
+---------
+
+``make step-check`` runs ``decide``, ``switching`` and ``thresholds`` at
+fast_cold, first with the benches' own steps (breakpoints every 100 ps after
+each rising clock edge, 0.5 ns elsewhere), then with both halved. No
+decision changes. The upper threshold moves from -0.588 mV to -0.509 mV,
+one 0.078 mV step of the search, and the lower one stays at -0.729 mV.
 
 Detector settling at tt and fast
 --------------------------------
@@ -52,15 +96,13 @@ Detector settling at tt and fast
      - Fall
      - Ripple at 200 mV peak
    * - tt
-     - 34.8 ns
-     - 38.1 ns
-     - 0.51 mV
+     - 38.8 ns
+     - 41.8 ns
+     - 0.49 mV
    * - fast
-     - 28.8 ns
-     - 30.0 ns
-     - 1.06 mV
-
-The ripple at fast misses its 1 mV budget by 0.06 mV.
+     - 32.8 ns
+     - 34.0 ns
+     - 1.00 mV
 
 Thresholds at another reference
 -------------------------------
@@ -79,17 +121,31 @@ against those values, at the reference source.
      - Lower error
    * - tt
      - 0.8 V
-     - -0.43 mV
-     - -0.66 mV
+     - -0.53 mV
+     - -0.59 mV
    * - tt
      - 1.0 V
-     - -0.48 mV
-     - -0.96 mV
+     - -0.57 mV
+     - -0.71 mV
    * - slow
      - 0.8 V
-     - -1.16 mV
-     - 0.35 mV
+     - -0.20 mV
+     - -0.74 mV
    * - slow
      - 1.0 V
-     - -0.96 mV
-     - -0.19 mV
+     - -0.24 mV
+     - -0.77 mV
+
+Latch alone
+-----------
+
+``make latch-check`` runs the drawn latch alone at the five corners of the
+configuration and at input common modes of 0.65, 0.7, 1.0, 1.3 and 1.35 V,
+which cover the 0.70 V to 1.30 V that the preamps put on it. Each input comes
+through the preamp's own four load units and carries a pair-A and a pair-B
+drain, and the input is ±10 mV, flipped every other cycle.
+
+Every decision is right at every point. The slowest decision is 4.9 ns (slow,
+0.65 V), and at 0.70 V and above it is at most 3.5 ns. The differential kick
+on the inputs is largest at low common mode, 26 mV at fast and 0.70 V, and
+falls to 5 to 6 mV at 1.3 V. The latch draws 2.1 to 4.8 µA from its supply.
