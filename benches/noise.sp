@@ -99,14 +99,18 @@ set drain_mid = "$&drain_mid"
 
 * Refer the input pair's noise over that window to its input
 * An integration over T passes white noise in a bandwidth of 1/(2T); the pair has two devices.
+* The density is read a decade below that bandwidth, where the gate still drives the drain
+* through gm alone and not yet through its overlap capacitance.
 alter Vpair_gate dc = $latch_cm
 alter Vpair_source dc = $tail_mid
 alter Vpair_drain dc = $drain_mid
 let band = 1/(2*$window)
-let band_top = 1.01*band
+let read = band/10
+let read_top = 1.01*read
 set band = "$&band"
-set band_top = "$&band_top"
-noise v(pair_current) Vpair_gate lin 2 $band $band_top
+set read = "$&read"
+set read_top = "$&read_top"
+noise v(pair_current) Vpair_gate lin 2 $read $read_top
 setplot noise1
 let density = inoise_spectrum[0]
 let latch_input = 1000*sqrt(2*density*$band)

@@ -212,7 +212,9 @@ Latch noise from constants
    the integration window in a transient at the corner (about 160 ps at
    slow, from the tail switch turning on to the drains 0.4 V below their
    peak) and takes the input pair's noise from ``.noise`` at the bias it has
-   halfway through. The edge lifts the drains about 0.4 V above the supply,
+   halfway through. Read at 1/(2T) itself, in the gigahertz, the density came
+   out about 12 % low, because the gate then reaches the drain through its
+   overlap capacitance as well as through gm; it is read a decade lower. The edge lifts the drains about 0.4 V above the supply,
    so the fall is counted from the peak. The share is 0.24 mV at the latch
    input at slow, 0.04 mV at ``vdet``.
 

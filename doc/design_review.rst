@@ -164,8 +164,8 @@ this project.
        same corner, biases a replica of the input device where the window is
        halfway, and takes its input-referred noise from ``.noise`` over a
        bandwidth of 1/(2T).
-     - ``noise`` (``latch_mv``). The window measure has no known-answer test
-       yet (pending, ``bench_tests``).
+     - ``noise`` (``latch_mv``), and a known-answer test of the window and
+       of its noise scaling on stub cells.
    * - 16
      - The latch kicks the preamp outputs by 0.35 V in common mode at each
        edge and ``vdet`` by 22 to 50 mV. The upper threshold at slow carried

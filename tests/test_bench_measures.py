@@ -18,7 +18,8 @@ def run_deck(tmp_path, bench, params):
     deck = open(os.path.join(ROOT, "benches", f"{bench}.sp")).read()
     title, body = deck.split("\n", 1)
     body = CELL_INCLUDE.sub("", body)
-    params = {"preamp_offset": 0, "latch_offset": 0, "band_lag": 1e-12, **params}
+    params = {"preamp_offset": 0, "latch_offset": 0, "band_lag": 1e-12,
+              "latch_slope": 2e9, "latch_tail": 0.3, **params}
     header = [
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
         ".temp 27",
@@ -31,7 +32,7 @@ def run_deck(tmp_path, bench, params):
                             capture_output=True, text=True, timeout=600)
     figures = {}
     for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+        match = re.match(r"^(\w+)\s+=\s+([-+0-9.eE]+)$", line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
     return result.returncode, figures
@@ -110,3 +111,28 @@ def test_switching_slow_band(tmp_path):
     assert code == 0
     assert figures["errors"] >= 2
     assert figures["band_residual_edges"] > 0.1
+
+
+# Time the latch window from the edge to 0.4 V below the drain's peak, and scale the noise with it
+def test_noise_latch_window(tmp_path):
+    code, figures = run_deck(tmp_path, "noise", {"latch_slope": 2e9})
+    assert code == 0
+    fast = dict(line.split(" = ") for line in (tmp_path / "latch.txt").read_text().splitlines())
+    assert float(fast["window_s"]) == pytest.approx(0.2e-9, rel=0.03)
+    assert figures["tail_mid"] == pytest.approx(0.3, abs=0.001)
+    assert figures["drain_mid"] == pytest.approx(1.8 + 0.3 - 0.2, abs=0.01)
+
+    # Four times the window passes a quarter of the noise power
+    code, figures = run_deck(tmp_path, "noise", {"latch_slope": 0.5e9})
+    assert code == 0
+    slow = dict(line.split(" = ") for line in (tmp_path / "latch.txt").read_text().splitlines())
+    assert float(slow["window_s"]) == pytest.approx(0.8e-9, rel=0.03)
+    ratio = float(fast["latch_input_mv"]) / float(slow["latch_input_mv"])
+    assert ratio == pytest.approx(2.0, rel=0.05)
+
+
+# Print no latch part when the drains never fall
+def test_noise_latch_window_missing(tmp_path):
+    code, figures = run_deck(tmp_path, "noise", {"latch_slope": 0})
+    assert code != 0
+    assert not (tmp_path / "latch.txt").exists()

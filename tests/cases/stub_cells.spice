@@ -31,4 +31,19 @@ Bwindow WINDOW VSS v = (v(CLK) > 0.9) && (v(DELAYED) < 0.9) ? 1 : 0
 Bsample VSS HELD i = 2m*v(WINDOW)*(v(DECISION) - v(HELD))
 Chold HELD VSS 1p
 Bq Q VSS v = v(HELD)
+
+* Integrating node: 0.3 V above the supply at the edge, then falling at latch_slope volts a second
+Beval EVAL VSS v = v(CLK)
+Btail TAIL VSS v = {latch_tail}
+Bramp VSS RAMP i = v(CLK) > 0.9 ? {latch_slope}*1p : 0
+Cramp RAMP VSS 1p
+Bdrain DRAIN_P VSS v = v(VDD) + 0.3 - v(RAMP)
+.ends
+
+* Detector: a fixed level behind a resistor
+.subckt detector VDD VSS IF_IN IBIAS VDET
+Rbias IBIAS VSS 100k
+Rinput IF_IN VSS 1meg
+Blevel LEVEL VSS v = 0.9
+Routput LEVEL VDET 1k
 .ends

@@ -43,7 +43,30 @@ run at five corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and
 C), fast (ff, 1.98 V, 85 C, low R and C), slow_hot (ss, 1.62 V, 85 C, high
 R and C) and fast_cold (ff, 1.98 V, -40 C, low R and C).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Wrong decisions of the whole channel, tt | 0 | 0 | tt |
+| Wrong decisions of the whole channel | 0 | 0 | every corner |
+| Wrong decisions at 1.5 and 0.5 band edges, both ranges | 0 | 0 | every corner |
+| Upper threshold error, 3 sigma of 30 samples | ±5 mV | -3.12 mV | tt |
+| Lower threshold error, 3 sigma of 30 samples | ±5 mV | -3.54 mV | slow |
+| Input-referred noise at `vdet` (estimate from `.noise`) | 0.6 mV (stretch 0.3 mV) | 0.202 mV | tt |
+| Detector settling after a 6 dB step up | 60 ns | 45.1 ns | slow |
+| Detector settling after a 6 dB step down | 60 ns | 50.2 ns | slow |
+| Power | 0.8 mW | 0.299 mW | tt |
+| Bias start-up, supply at 90 % to current at 90 % | 10 µs | 1.48 µs | slow |
+| Bias loop gain | -3 dB | -7.56 dB | slow |
+| Wrong decisions in the two cycles after a change of `wide` or a 35 mV reference step (own row) | 0 | 0 | every corner |
+| Extracted imbalance of OUTP and OUTN (own row) | ±0.1 fF | -0.040 fF | tt |
+| Extracted imbalance of the latch inputs, integrating and regenerating nodes (own rows) | ±0.1 fF | -0.017 fF | tt |
+| Clock coupling into LATCH_P less LATCH_N (own row) | ±0.1 fF | 0.073 fF | tt |
+
+The 30 samples give a mean and sigma of -0.55 and 0.86 mV (upper) and
+-0.48 and 0.94 mV (lower) at tt, and -0.07 and 0.85 mV (upper) and -0.69 and
+0.95 mV (lower) at slow. The design budget of \|mean\| + 3.63 sigma ≤ 4 mV
+is met except on the lower threshold at slow (4.14 mV). The dynamic part of
+each offset, the trip less the preamp's static crossing, averages -0.46 and
+-0.44 mV at tt and +0.02 and -0.66 mV at slow.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. The preamp and ladder parts come from `.noise` with `vdet` held at
@@ -52,18 +75,27 @@ detector's operating point with no IF, where the follower conducts all the
 time, rather than at 200 mV peak. The latch part is taken at the same
 corner: a transient times the latch's integration window (from the tail
 switch turning on to the drains 0.4 V below their peak, about 0.15 to
-0.2 ns), `.noise` gives the input-referred noise of a replica input device
-biased where that window is halfway, and the noise over a bandwidth of
-1/(2T) for the two devices of the pair is divided by the preamp gain. The
+0.2 ns), `.noise` gives the input-referred noise density of a replica input device
+biased where that window is halfway (read a decade below 1/(2T), where it is
+white), and the noise over a bandwidth of 1/(2T) for the two devices of the
+pair is divided by the preamp gain. The
 other latch devices are not counted.
 
-The detector gives `LEVEL_RANGE` at 200 mV peak over the five corners
-(`channel.level_v`), against 0.900 V at tt in the plan.
+The detector gives 0.8975 V at 200 mV peak at tt, and 0.887 V (slow_hot) to
+0.908 V (fast) over the five corners (`channel.level_v`).
 
 The three drawn cells each have a configuration of their own, with one row
 on the cell alone:
 
-BLOCK_TABLE
+| Configuration | Row | Limit | Worst | Where |
+|---|---|---|---|---|
+| `signoff/preamp.toml` | Gain from `vdet` at balance, with the real bias and latch | ≥ 9 | 7.40 | slow (pending) |
+| `signoff/latch.toml` | Decision time at 7 mV (1 mV at `vdet`) from the preamp's output impedance | ≤ 10 ns | 2.66 ns | slow |
+| `signoff/ladder.toml` | Narrow band against vref/90 | ±0.2 % | 0.0034 % | fast |
+| `signoff/ladder.toml` | Wide band against 4·vref/90 | ±0.2 % | 0.0001 % | fast |
+
+The drawn areas are 4007 µm² (preamp), 584 µm² (latch) and 7610 µm²
+(ladder).
 
 `preamp_pairs` and `latch_pairs` print the extracted capacitance of each side
 of every matched net pair, and its coupling to the clock nets, so that an
@@ -87,8 +119,8 @@ Still open, and listed in `signoff/pending`:
 - the preamp gain of 7.4 to 8 against its budget of 9;
 - the design budget of \|mean\| + 3.63 sigma ≤ 4 mV on the thresholds
   (see `doc/sweeps.rst` and the design notes);
-- known-answer tests for the measures of the `channel`, `settle`, `startup`,
-  `bias_loop` and `noise` decks.
+- known-answer tests for the measures of the `channel`, `settle`, `startup`
+  and `bias_loop` decks.
 
 ## Set-up
 
