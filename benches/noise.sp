@@ -8,9 +8,8 @@
 
 .param vref_set=0.9
 
-* Supply, and the corner temperature as a voltage
+* Supply
 Vdd vdd 0 {vdd}
-Bcorner temperature 0 v=temper
 
 * Comparator part: vdet held through a copy of the detector low-pass
 Vref vref_src 0 {vref_set}
@@ -63,8 +62,6 @@ set sqrnoise
 op
 let source = v(vref_src)
 let supply = v(vdd)
-let kelvin = 273.15 + v(temperature)
-set kelvin = "$&kelvin"
 set source = "$&source"
 set supply = "$&supply"
 let latch_cm = (v(hi_p) + v(hi_n))/2
@@ -93,6 +90,10 @@ let tail_mid = -1
 let drain_mid = -1
 meas tran tail_mid find v(xlatch_once.tail) at=$&t_mid
 meas tran drain_mid find v(xlatch_once.drain_p) at=$&t_mid
+if tail_mid lt -0.5 or drain_mid lt -0.5
+  echo "noise: latch bias at the middle of the window not found"
+  quit 1
+end
 set window = "$&window"
 set tail_mid = "$&tail_mid"
 set drain_mid = "$&drain_mid"

@@ -73,13 +73,13 @@ analysis. The preamp and ladder parts come from `.noise` with `vdet` held at
 each of the four band edges. The detector part comes from `.noise` at the
 detector's operating point with no IF, where the follower conducts all the
 time, rather than at 200 mV peak. The latch part is taken at the same
-corner: a transient times the latch's integration window (from the tail
-switch turning on to the drains 0.4 V below their peak, about 0.15 to
-0.2 ns), `.noise` gives the input-referred noise density of a replica input device
-biased where that window is halfway (read a decade below 1/(2T), where it is
-white), and the noise over a bandwidth of 1/(2T) for the two devices of the
-pair is divided by the preamp gain. The
-other latch devices are not counted.
+corner. A transient times the latch's integration window T, from the tail
+switch turning on to the drains 0.4 V below their peak (about 0.15 to
+0.2 ns). `.noise` then gives the input-referred noise density of a replica
+input device biased where that window is halfway, read a decade below
+1/(2T) where it is white. The noise of the two devices of the pair over a
+bandwidth of 1/(2T) is divided by the preamp gain. The other latch devices
+are not counted.
 
 The detector gives 0.8975 V at 200 mV peak at tt, and 0.887 V (slow_hot) to
 0.908 V (fast) over the five corners (`channel.level_v`).
