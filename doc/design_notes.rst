@@ -209,14 +209,17 @@ Threshold search window
 
 Latch noise from constants
    The latch share assumed gm/Id of 25.8 /V. The ``noise`` bench now times
-   the integration window in a transient at the corner (about 160 ps at
-   slow, from the tail switch turning on to the drains 0.4 V below their
-   peak) and takes the input pair's noise from ``.noise`` at the bias it has
-   halfway through. Read at 1/(2T) itself, in the gigahertz, the density came
-   out about 12 % low, because the gate then reaches the drain through its
-   overlap capacitance as well as through gm; it is read a decade lower. The edge lifts the drains about 0.4 V above the supply,
-   so the fall is counted from the peak. The share is 0.24 mV at the latch
-   input at slow, 0.04 mV at ``vdet``.
+   the integration window in a transient at the corner (0.15 ns at tt and
+   0.20 ns at slow, from the tail switch turning on to the drains 0.4 V below
+   their peak) and takes the input pair's noise from ``.noise`` at the bias
+   it has halfway through. The edge lifts the drains about 0.4 V above the
+   supply, so the fall is counted from the peak. Read at 1/(2T) itself, in
+   the gigahertz, the input-referred density falls away (to a fifth at
+   3 GHz), because the gate then reaches the drain through its capacitances
+   as well as through gm, and the share came out three times low. It is read
+   a decade lower, where the density is flat from 1 MHz to 300 MHz. The
+   share is 0.84 mV at the latch input at slow, 0.14 mV at ``vdet``, against
+   a budget of 0.1 mV for that part. The total stays at 0.227 mV.
 
 Switching bench that tested the preamp instead
    The first ``switching`` bench stepped ``vdet`` by 75 mV at the same edge

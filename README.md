@@ -34,7 +34,10 @@ by a double-pair preamp whose two pairs cross where `vdet - vref` equals
 ## Results
 
 The table below comes from the last whole run, `signoff run` on every
-configuration as `.ci/run` ran it on a clean clone of this tree (RUN_LINE).
+configuration as `.ci/run` ran it on a clean clone of commit 857f899. It ended
+SIGNOFF OPEN on the channel and preamp configurations, with every failure
+pending, SIGNOFF PASS on the latch and ladder, and exit 0, in 22 minutes on
+8 cores, while a 300-sample sweep ran beside it at a lower priority.
 The preamp, the latch and the ladder are drawn, and every bench simulates
 their netlists as extracted from the layout (capacitance only). The detector
 and the bias are still schematics, with estimated wire loads. The channel
@@ -50,7 +53,7 @@ R and C) and fast_cold (ff, 1.98 V, -40 C, low R and C).
 | Wrong decisions at 1.5 and 0.5 band edges, both ranges | 0 | 0 | every corner |
 | Upper threshold error, 3 sigma of 30 samples | ±5 mV | -3.12 mV | tt |
 | Lower threshold error, 3 sigma of 30 samples | ±5 mV | -3.54 mV | slow |
-| Input-referred noise at `vdet` (estimate from `.noise`) | 0.6 mV (stretch 0.3 mV) | 0.202 mV | tt |
+| Input-referred noise at `vdet` (estimate from `.noise`) | 0.6 mV (stretch 0.3 mV) | 0.227 mV | tt |
 | Detector settling after a 6 dB step up | 60 ns | 45.1 ns | slow |
 | Detector settling after a 6 dB step down | 60 ns | 50.2 ns | slow |
 | Power | 0.8 mW | 0.299 mW | tt |
@@ -79,7 +82,9 @@ switch turning on to the drains 0.4 V below their peak (about 0.15 to
 input device biased where that window is halfway, read a decade below
 1/(2T) where it is white. The noise of the two devices of the pair over a
 bandwidth of 1/(2T) is divided by the preamp gain. The other latch devices
-are not counted.
+are not counted. At the worst edge (upper, wide range, tt) the parts are
+0.112 mV (detector), 0.153 mV (preamps), 0.048 mV (ladder) and 0.115 mV
+(latch); at slow the latch part is 0.141 mV.
 
 The detector gives 0.8975 V at 200 mV peak at tt, and 0.887 V (slow_hot) to
 0.908 V (fast) over the five corners (`channel.level_v`).
