@@ -163,7 +163,8 @@ this project.
      - ``noise`` times the latch's integration window in a transient at the
        same corner, biases a replica of the input device where the window is
        halfway, and takes its input-referred noise from ``.noise`` over a
-       bandwidth of 1/(2T).
+       bandwidth of 1/(2T), with the density read where it is flat. The
+       share is now 0.115 mV at tt and 0.141 mV at slow.
      - ``noise`` (``latch_mv``), and a known-answer test of the window and
        of its noise scaling on stub cells.
    * - 16
