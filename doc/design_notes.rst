@@ -203,9 +203,11 @@ Decisions unresolved at fast and cold
    fast_cold by 0.08 mV and changes no decision.
 
 Threshold search window
-   The staircase covered ±1.875 mV about the static crossing. It now
-   brackets over ±10 mV in three passes (2.5, 0.5 and 0.1 mV), which also
-   costs fewer cycles than one fine staircase.
+   The staircase covered ±1.875 mV about the static crossing. The search now
+   checks ±10 mV for opposite decisions, then bisects. It runs in one
+   transient that stops after each decision, sets the next level and
+   resumes, so a threshold costs ten cycles rather than the 24 of a
+   three-pass staircase.
 
 Latch noise from constants
    The latch share assumed gm/Id of 25.8 /V. The ``noise`` bench now times

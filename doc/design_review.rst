@@ -151,10 +151,10 @@ this project.
      - The threshold staircase spanned ±1.875 mV about the static crossing,
        and the upper threshold at slow already used 1 mV of it.
      - serious (measurement)
-     - ``thresholds`` brackets over ±10 mV in 2.5 mV steps, then refines in
-       0.5 mV and 0.1 mV steps, each pass checking that its ends decide
-       oppositely. It prints the dynamic part of each offset
-       (``upper_dynamic_mv``, ``lower_dynamic_mv``).
+     - ``thresholds`` first checks that 10 mV either side of each static
+       crossing decides oppositely, then halves that 20 mV bracket eight
+       times, one decision a cycle, to 0.08 mV. It prints the dynamic part of
+       each offset (``upper_dynamic_mv``, ``lower_dynamic_mv``).
      - ``thresholds``, and its known-answer tests on stub cells.
    * - 15
      - The latch noise share came from assumed constants (gm/Id of 25.8 /V),
