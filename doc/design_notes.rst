@@ -185,7 +185,8 @@ Kickback against the threshold budget
    On the extracted cells the nominal means are -0.55 and -0.64 mV at tt,
    and -0.03 and -0.82 mV at slow, so the lower threshold at slow sets the
    budget. The figures of the 30- and 300-sample runs are in the sweeps
-   document. The budget stays open.
+   document. Over 30 samples the lower threshold at slow reaches 4.14 mV,
+   and over 229 samples 4.07 mV. The budget stays open.
 
 Benches
 -------

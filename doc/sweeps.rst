@@ -10,7 +10,62 @@ schematics.
 Threshold mismatch, 300 samples
 -------------------------------
 
-MISMATCH_SECTION
+``make mismatch300`` runs ``thresholds`` with 300 fixed-seed mismatch samples
+at tt and at slow, in the narrow range with the reference at 900 mV, with the
+preamp, latch and ladder extracted. Errors are taken against the reference
+source. Every run that finished found both thresholds inside its search
+window. The run of this commit was stopped after 229 of the 300 samples at
+slow, so it wrote no record file. The figures below were read from the
+logs of its finished runs, and those at slow cover 229 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold
+     - Samples
+     - Range
+     - Mean
+     - Sigma
+     - Dynamic part, mean
+     - \|mean\| + 3.63 sigma
+   * - tt
+     - upper
+     - 300
+     - -2.89 to 2.41 mV
+     - -0.55 mV
+     - 0.91 mV
+     - -0.37 mV
+     - 3.85 mV
+   * - tt
+     - lower
+     - 300
+     - -2.93 to 2.56 mV
+     - -0.62 mV
+     - 0.89 mV
+     - -0.45 mV
+     - 3.84 mV
+   * - slow
+     - upper
+     - 229
+     - -2.53 to 1.82 mV
+     - -0.11 mV
+     - 0.87 mV
+     - 0.09 mV
+     - 3.26 mV
+   * - slow
+     - lower
+     - 229
+     - -3.12 to 2.36 mV
+     - -0.81 mV
+     - 0.90 mV
+     - -0.65 mV
+     - 4.07 mV
+
+The design budget of \|mean\| + 3.63 sigma ≤ 4 mV is missed on the lower
+threshold at slow (4.07 mV), and met on the others. Judged as 3 sigma about
+the mean, as the rows of the specification judge 30 samples, the worst is
+-3.50 mV (lower, slow) against ±5 mV.
 
 Crossed corners
 ---------------

@@ -67,7 +67,9 @@ R and C) and fast_cold (ff, 1.98 V, -40 C, low R and C).
 The 30 samples give a mean and sigma of -0.55 and 0.86 mV (upper) and
 -0.48 and 0.94 mV (lower) at tt, and -0.07 and 0.85 mV (upper) and -0.69 and
 0.95 mV (lower) at slow. The design budget of \|mean\| + 3.63 sigma ≤ 4 mV
-is met except on the lower threshold at slow (4.14 mV). The dynamic part of
+is met except on the lower threshold at slow (4.14 mV). Over the longer
+sweep (300 samples at tt, 229 at slow, in `doc/sweeps.rst`) it is 3.85 and
+3.84 mV at tt and 3.26 and 4.07 mV at slow. The dynamic part of
 each offset, the trip less the preamp's static crossing, averages -0.46 and
 -0.44 mV at tt and +0.02 and -0.66 mV at slow.
 
