@@ -126,6 +126,7 @@ Still open, and listed in `signoff/pending`:
 - the preamp gain of 7.4 to 8 against its budget of 9;
 - the design budget of \|mean\| + 3.63 sigma ≤ 4 mV on the thresholds
   (see `doc/sweeps.rst` and the design notes);
+- the rest of the 300-sample sweep at slow, stopped after 229 samples;
 - known-answer tests for the measures of the `channel`, `settle`, `startup`
   and `bias_loop` decks.
 
