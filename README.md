@@ -37,7 +37,9 @@ The table below comes from the last whole run, `signoff run` on every
 configuration as `.ci/run` ran it on a clean clone of commit 857f899. It ended
 SIGNOFF OPEN on the channel and preamp configurations, with every failure
 pending, SIGNOFF PASS on the latch and ladder, and exit 0, in 22 minutes on
-8 cores, while a 300-sample sweep ran beside it at a lower priority.
+8 cores, while a 300-sample sweep ran beside it at a lower priority. A later clean-clone
+run of commit b0d19b5, alone on the machine, gave the same verdicts in
+20 minutes.
 The preamp, the latch and the ladder are drawn, and every bench simulates
 their netlists as extracted from the layout (capacitance only). The detector
 and the bias are still schematics, with estimated wire loads. The channel
