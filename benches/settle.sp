@@ -81,5 +81,8 @@ end
 let ripple_mv = 1000*(ripple_high - ripple_low)
 echo "ripple_mv = $&ripple_mv"
 
+* Keep the waveform for the datasheet
+wrdata settle_vdet.txt v(vdet)
+
 .endc
 .end

@@ -13,13 +13,21 @@ STUBS = os.path.join(ROOT, "tests", "cases", "stub_cells.spice")
 CELL_INCLUDE = re.compile(r"^\.include build/netlist/\w+\.spice$", re.M)
 
 
-def run_deck(tmp_path, bench, params):
+def run_deck(tmp_path, bench, params, replace=None):
     """Run a bench deck on the stub cells at tt and return its figures."""
     deck = open(os.path.join(ROOT, "benches", f"{bench}.sp")).read()
     title, body = deck.split("\n", 1)
     body = CELL_INCLUDE.sub("", body)
+    body = body.replace(".include netlist/", f".include {ROOT}/netlist/")
+    if replace:
+        old, new = replace
+        assert old.search(body), f"{bench}: nothing to replace"
+        body = old.sub(lambda match: new, body)
     params = {"preamp_offset": 0, "latch_offset": 0, "band_lag": 1e-12,
-              "latch_slope": 2e9, "latch_tail": 0.3, **params}
+              "latch_slope": 2e9, "latch_tail": 0.3, "detector_base": 0.7,
+              "detector_slope": 1, "rise_tau": 1e-9, "fall_tau": 1e-9, "detector_ripple": 0,
+              "current_delay": 1e-9, "current_fraction": 0.9, "current_scale": 1,
+              "ready_delay": 2e-9, "ready_time": 0, "supply_load": 1e9, **params}
     header = [
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
         ".temp 27",
@@ -136,3 +144,121 @@ def test_noise_latch_window_missing(tmp_path):
     code, figures = run_deck(tmp_path, "noise", {"latch_slope": 0})
     assert code != 0
     assert not (tmp_path / "latch.txt").exists()
+
+
+# Judge the seven channel cases, read the detector level, the ripple and the supply power
+def test_channel_known_figures(tmp_path):
+    code, figures = run_deck(tmp_path, "channel", {"detector_ripple": 0.4e-3, "supply_load": 10e3})
+    assert code == 0
+    assert figures["errors"] == 0
+    assert figures["level_v"] == pytest.approx(0.9, abs=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(0.4, abs=0.03)
+    assert figures["kick_mv"] == pytest.approx(0.4, abs=0.03)
+
+    # The load resistor and the 4 uA of IB_UPPER, both from the channel supply
+    assert figures["power_mw"] == pytest.approx(1e3 * 1.8 * (1.8 / 10e3 + 4e-6), rel=0.01)
+
+
+# Count the cases that a 150 mV preamp offset turns into up decisions
+def test_channel_counts_errors(tmp_path):
+    code, figures = run_deck(tmp_path, "channel", {"preamp_offset": 0.15})
+    assert code == 0
+
+    # Hold and 100 mV in both ranges, two decisions each
+    assert figures["errors"] == 8
+
+
+# Count every judged decision made while READY is still low
+def test_channel_counts_ready_low(tmp_path):
+    code, figures = run_deck(tmp_path, "channel", {"ready_time": 1e-6})
+    assert code == 0
+
+    # Decisions are judged at 198 ns and every 100 or 200 ns after, six of them before 1 us
+    assert figures["errors"] == 6
+
+
+# Print nothing when the detector level cannot be read
+def test_channel_level_missing(tmp_path):
+    code, figures = run_deck(tmp_path, "channel", {"detector_base": -2})
+    assert code != 0
+    assert "errors" not in figures
+    assert "power_mw" not in figures
+
+
+# Time both steps to 2 mV: a 100 mV exponential step under a 0.2 mV ripple takes
+# ln(100/1.9) time constants to stay within 2 mV
+@pytest.mark.parametrize("rise_tau, fall_tau", [(8e-9, 14e-9), (14e-9, 8e-9)])
+def test_settle_known_time_constants(tmp_path, rise_tau, fall_tau):
+    code, figures = run_deck(tmp_path, "settle", {"rise_tau": rise_tau, "fall_tau": fall_tau,
+                                                  "detector_ripple": 0.2e-3})
+    assert code == 0
+    assert figures["rise_ns"] == pytest.approx(1e9 * rise_tau * math.log(100 / 1.9), rel=0.05)
+    assert figures["fall_ns"] == pytest.approx(1e9 * fall_tau * math.log(100 / 1.9), rel=0.05)
+    assert figures["ripple_mv"] == pytest.approx(0.2, abs=0.02)
+
+
+# Refuse a detector that does not follow the steps
+def test_settle_flat_detector_fails(tmp_path):
+    code, figures = run_deck(tmp_path, "settle", {"detector_slope": 0})
+    assert code != 0
+    assert "rise_ns" not in figures
+    assert "fall_ns" not in figures
+
+
+# Time the current from the supply at 90 %, the worst ramp first and last
+# A current that waits for a fraction f of the supply arrives (f - 0.9) ramps later. The deck
+# reads both crossings on its own time points, 0.11 us apart on the 100 us ramp.
+@pytest.mark.parametrize("delay, fraction, expected_us", [(1e-6, 0.95, 6.0), (6e-6, 0.85, 5.95)])
+def test_startup_known_delay(tmp_path, delay, fraction, expected_us):
+    code, figures = run_deck(tmp_path, "startup", {"current_delay": delay, "current_fraction": fraction,
+                                                   "ready_delay": 20e-6})
+    assert code == 0
+    assert figures["time_us"] == pytest.approx(expected_us, abs=0.25)
+    assert figures["ready_us"] == pytest.approx(20, abs=0.25)
+    assert figures["current_ua"] == pytest.approx(4.0, rel=0.01)
+
+
+# Print no start-up time when the current never arrives or READY comes first
+@pytest.mark.parametrize("params", [{"current_scale": 0}, {"current_delay": 30e-6, "ready_delay": 10e-6},
+                                    {"ready_delay": 200e-6}])
+def test_startup_refuses(tmp_path, params):
+    code, figures = run_deck(tmp_path, "startup", {"ready_delay": 20e-6, **params})
+    assert code == 0
+    assert "time_us" not in figures
+
+
+BIAS_OPEN = re.compile(r"^\.subckt bias_open .*?^\.ends$", re.M | re.S)
+
+
+def open_loop_stub(dc_gain, high_gain, current_scale=1.0):
+    """Return an open-loop bias copy whose loop gain is -(dc_gain + high_gain * s/(s + 1/RC))."""
+    return f""".subckt bias_open VDD VSS IB_DET IB_UPPER IB_LOWER READY NGATE NGATE_CUT
+Bupper VDD IB_UPPER i = {current_scale}*4u*(temper + 273.15)/300.15
+Rdet IB_DET VSS 100k
+Rlower IB_LOWER VSS 100k
+Rready READY VSS 100k
+Chigh NGATE_CUT HIGH 1p
+Rhigh HIGH VSS 1k
+Bloop NGATE VSS v = -({dc_gain}*v(NGATE_CUT) + {high_gain}*v(HIGH))
+.ends"""
+
+
+# Read the peak of a loop gain that is highest at low and at high frequency
+@pytest.mark.parametrize("dc_gain, high_gain, expected_db", [
+    (0.5, 0, 20 * math.log10(0.5)),
+    (0.2, 0.5, 20 * math.log10(0.7)),
+    (0.7, -0.5, 20 * math.log10(0.7)),
+])
+def test_bias_loop_peak(tmp_path, dc_gain, high_gain, expected_db):
+    code, figures = run_deck(tmp_path, "bias_loop", {}, replace=(BIAS_OPEN, open_loop_stub(dc_gain, high_gain)))
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(expected_db, abs=0.05)
+
+
+# Print no loop gain for a dead bias or an open copy away from the cell's current
+@pytest.mark.parametrize("cell_scale, open_scale", [(0, 0), (1, 0.9)])
+def test_bias_loop_refuses(tmp_path, cell_scale, open_scale):
+    code, figures = run_deck(tmp_path, "bias_loop", {"current_scale": cell_scale},
+                             replace=(BIAS_OPEN, open_loop_stub(0.5, 0, open_scale)))
+    assert code == 0
+    assert "gain_db" not in figures

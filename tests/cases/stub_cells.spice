@@ -1,10 +1,20 @@
 * Stub cells with known thresholds for the bench tests
 
-* Bias: READY high, current pins loaded by resistors
+* Bias: IB_UPPER sources current_scale times the design current once the supply, delayed
+* by current_delay, passes current_fraction of vdd; READY rises ready_delay after the supply
+* passes 90 %, and not before ready_time. supply_load draws a known current.
 .subckt bias VDD VSS IB_DET IB_UPPER IB_LOWER READY
-Rready VDD READY 1k
+Bsupply SUPPLY VSS v = v(VDD)
+Rcurrent_line SUPPLY CURRENT_IN 50
+Tcurrent CURRENT_IN VSS CURRENT_OUT VSS z0=50 td={current_delay}
+Rcurrent_end CURRENT_OUT VSS 50
+Rready_line SUPPLY READY_IN 50
+Tready READY_IN VSS READY_OUT VSS z0=50 td={ready_delay}
+Rready_end READY_OUT VSS 50
+Bupper VDD IB_UPPER i = v(CURRENT_OUT) > {current_fraction}*{vdd}/2 ? {current_scale}*4u*(temper + 273.15)/300.15 : 0
+Bready READY VSS v = v(READY_OUT) > 0.45*{vdd} && time >= {ready_time} ? v(VDD) : 0
+Rload VDD VSS {supply_load}
 Rdet IB_DET VSS 100k
-Rupper IB_UPPER VSS 100k
 Rlower IB_LOWER VSS 100k
 .ends
 
@@ -40,10 +50,20 @@ Cramp RAMP VSS 1p
 Bdrain DRAIN_P VSS v = v(VDD) + 0.3 - v(RAMP)
 .ends
 
-* Detector: a fixed level behind a resistor
+* Detector: detector_base plus detector_slope times the IF peak, rising with rise_tau and
+* falling with fall_tau, with a 1 GHz ripple of detector_ripple volts peak to peak. The peak
+* of a 500 MHz carrier is read from the carrier and a copy a quarter period late.
 .subckt detector VDD VSS IF_IN IBIAS VDET
 Rbias IBIAS VSS 100k
 Rinput IF_IN VSS 1meg
-Blevel LEVEL VSS v = 0.9
-Routput LEVEL VDET 1k
+Bcopy COPY VSS v = v(IF_IN)
+Rquarter_line COPY QUARTER_IN 50
+Tquarter QUARTER_IN VSS QUARTER VSS z0=50 td=0.5n
+Rquarter_end QUARTER VSS 50
+Bpeak PEAK VSS v = sqrt(v(IF_IN)^2 + 4*v(QUARTER)^2 + 1e-12)
+Btarget TARGET VSS v = {detector_base} + {detector_slope}*v(PEAK)
+Bfollow VSS LEVEL i = 1p*(v(TARGET) - v(LEVEL))/(v(TARGET) > v(LEVEL) ? {rise_tau} : {fall_tau})
+Clevel LEVEL VSS 1p
+Bripple RIPPLED VSS v = v(LEVEL) + {detector_ripple}/2*sin(2*pi*1e9*time)
+Routput RIPPLED VDET 1k
 .ends
