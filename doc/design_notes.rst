@@ -49,12 +49,23 @@ Preamp
 
 Gain below its budget
    The lvt pairs reach a gain of 8.2 at tt and 7.6 at slow from ``vdet``,
-   against a budget of 9. The body effect at a 0.45 V source raises the
-   slope factor to about 1.8, so gm/Id is near 21 /V at tt. Wider or shorter
-   devices at the same area did not help (8.7 at best). Measured by
-   ``preamp_gain`` on the drawn preamp, with the real bias and a real latch
-   as its load, the gain is 7.95 at tt and 7.40 at slow. The latch offset
-   share is still about 0.3 mV at ``vdet``. Open, as ``preamp:spec:gain``.
+   against a budget of 9. Measured by ``preamp_gain`` on the drawn preamp,
+   with the real bias and a real latch as its load, the gain is 7.95 at tt
+   and 7.40 at slow. The latch offset share is still about 0.3 mV at
+   ``vdet``. Three changes were tried with ``preamp_gain`` on the
+   schematic:
+
+   1. Wider or shorter pair devices at the same area. 8.7 at best.
+   2. Each pair's body tied to its own source, as an isolated p-well would
+      give, to remove the body effect. 7.82 at tt and 7.32 at slow, no
+      better, so the slope factor is not what limits the gain.
+   3. Loads 20 % longer (four units of 52 µm). 9.10 at tt and 8.48 at slow,
+      but at ss, 1.62 V, 85 C the output common mode fell to 0.53 V and the
+      gain to 6.10, against 0.70 V and 7.87 as built, below the 0.65 V
+      budget for the latch input.
+
+   The drop across the loads is set by the headroom at 1.62 V and 85 C, so
+   the gain stays near 8. Open, as ``preamp:spec:gain``.
 
 Output common mode low with the real bias
    The bias sets 4.6 µA rather than 4 µA at tt, so the 94 kΩ loads dropped
@@ -267,3 +278,29 @@ Settling against a near final value
    drift slower than that is not counted. The detector's 3 µs gate corner
    keeps its drift after a step under 0.5 mV, which is inside the 2 mV band.
    This is a limit of the bench, and no own check covers the slow drift yet.
+
+Startup times read on the run's own time points
+   ``startup`` reads the supply and current crossings on the transient's
+   own points, which are 0.11 µs apart on the 100 µs ramp, so a time can
+   read up to 0.22 µs short there. Its known-answer test allows for that.
+
+Model
+-----
+
+Kickback that the blocks alone do not show
+   The model takes the latch offset from the latch alone, driven from the
+   preamp's output impedance. On the transistors, the latch edge also kicks
+   ``vdet`` and ``vband`` through the preamps, which moves each threshold by
+   a few tenths of a millivolt (the dynamic part that ``thresholds``
+   prints). The model's thresholds therefore sit 0.3 to 0.6 mV off the
+   transistors' on three edges at fast_cold. The largest gap is on the
+   lower edge of the wide range, whose ``vband`` comes from the four-unit
+   tap: 1.33 mV at fast_cold against the 1.5 mV limit, and under 1.1 mV
+   elsewhere. A kickback term measured on blocks would close it. It is not
+   modelled yet.
+
+Preamp transfer from a DC sweep
+   A ``.dc`` sweep of the preamp took about 30 s, because the bias cell's
+   start-up nodes need about 95 Newton iterations at each point. The model
+   bench sweeps each pair with a 5 mV transient staircase instead.
+

@@ -30,8 +30,9 @@ this project.
        loads, so the drop is PTAT like n·UT. Drop 0.62, 0.8 and at most
        0.95 V at -40, 27 and 85 C. lvt latch input pair for a low input
        common mode.
-     - ``decide`` prints ``out_cm_v`` and ``input_vds_v``. The crossed
-       corners (ss 1.62 V 85 C and others) are still to run (pending).
+     - ``decide`` prints ``out_cm_v`` and ``input_vds_v``. ``make
+       crossed-corners`` runs the short benches at ss 1.62 V 85 C and four
+       other crossings (``doc/records/crossed-corners.txt``).
    * - 2
      - Judged as mean ± 3 sigma of 30 samples, a 1.3 mV sigma with 0.5 mV
        systematic error fails each threshold row 12 to 19 % of the time. A
@@ -60,14 +61,18 @@ this project.
      - ``ready`` from the bias, brought out of the channel. The tracker holds
        its code and clears its count while ``ready`` is low. (1, 1) clears
        the count and is never a hold.
-     - ``startup`` and ``channel`` check ``ready``. The logic bench cases for
-       ``ready`` low and (1, 1) come with the tracker (pending).
+     - ``startup`` and ``channel`` check ``ready``. ``logic`` runs the
+       tracker's bench with ``ready`` falling and rising mid-run and with
+       (1, 1) pairs. ``make loop-records`` runs the whole channel with the
+       tracker from 1 µs and 100 µs supply ramps.
    * - 5
      - ``lock`` fell only when the code stepped, so at code 0 or 127 a lost
        IF left it high.
      - serious
      - ``lock`` falls at the end of any run of eight ``up`` or ``down``.
-     - Logic bench cases at both rails, with the tracker (pending).
+     - ``logic`` holds the code at both rails with the IF lost and too
+       strong. The planted fault ``tracker_rail_lock`` (``lock`` cleared only
+       when the code moves) is caught by ``logic_bench``.
    * - 6
      - A dead bias passes. ``startup`` against its own final value reads
        0 µs, ``bias_loop`` at zero current reads a low loop gain, and a trip
@@ -83,7 +88,7 @@ this project.
      - moderate
      - ``decide`` and ``thresholds`` hold vref at 900 mV, ``channel`` judges
        against its own vref, and the datasheet states the band as a ratio.
-     - ``make thresholds-vref`` runs ``thresholds`` at 0.8 V and 1.0 V.
+     - ``make thresholds-vref`` runs ``thresholds`` at 0.8, 0.9 and 1.0 V.
    * - 8
      - The only transistor trip points were at tt and slow on the narrow
        range, and a model that took its offset from a trip search would agree
@@ -91,8 +96,9 @@ this project.
      - moderate
      - The ``model`` bench runs its own trip search of all four thresholds at
        every corner and takes its parameters from the blocks alone.
-     - ``model_agreement`` and a planted circuit fault that moves a model
-       figure, with the model (pending).
+     - ``model_agreement`` at every corner. The planted fault
+       ``half_hold_sink`` (the detector's hold sink at half width) moves the
+       model's fall slew and level and is caught by ``settle_fall``.
    * - 9
      - Noise taken with the preamps balanced reads 1.4 to 1.8 times low,
        because the pairs sit 10 or 40 mV off balance at the band edges.
