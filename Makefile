@@ -21,7 +21,8 @@ COSIM := build/cosim/tracker_cosim.vvp
 all: netlist layout $(COSIM)
 
 .PHONY: all netlist layout sim signoff test clean mismatch300 settle-corners thresholds-vref latch-check \
-  crossed-corners step-check pictures logic flow loop-records loop-records-short loop-records-100u
+  crossed-corners step-check pictures logic flow loop-records loop-records-short loop-records-100u \
+  datasheet
 
 # Netlist the leaf cells
 netlist: $(NETLISTS)
@@ -134,17 +135,19 @@ loop-records-100u: netlist layout $(COSIM)
 	signoff sim $(SIMFLAGS) $(CONFIG) loop_ramp --corner tt --at case=3 \
 	  --out build/signoff/loop-records-100u | tee -a $(RECORDS)/loop-records-100u.txt
 
-# Draw the datasheet's curves from fresh runs, and the layout pictures
-PICTURES := build/pictures
-pictures: netlist layout
+# Write the datasheet's table of rows from the last whole sign-off in build/signoff
+RUN ?= from the last signoff run in build/signoff
+datasheet:
+	python3 scripts/datasheet_table.py "$(RUN)" signoff/channel.toml signoff/preamp.toml signoff/latch.toml \
+	  signoff/ladder.toml --out doc/performance.rst
+
+# Draw the datasheet's curves from the last whole sign-off, and the layout pictures
+RUNS ?= build/signoff/channel/spec
+pictures: layout
 	@mkdir -p doc/img
-	signoff sim $(SIMFLAGS) $(CONFIG) settle --corner slow --out $(PICTURES)/settle
-	signoff sim $(SIMFLAGS) $(CONFIG) noise --corner tt,slow --out $(PICTURES)/noise
-	signoff sim $(SIMFLAGS) $(CONFIG) model --corner tt,slow,fast --out $(PICTURES)/model
-	python3 scripts/datasheet_plots.py settle $(PICTURES)/settle/spec/settle/slow --out doc/img/settle.png
-	python3 scripts/datasheet_plots.py noise tt=$(PICTURES)/noise/spec/noise/tt slow=$(PICTURES)/noise/spec/noise/slow \
-	  --out doc/img/noise.png
-	python3 scripts/datasheet_plots.py levels $(foreach corner,tt slow fast,$(corner)=$(PICTURES)/model/spec/model/$(corner)/detector/level_curve.txt) \
+	python3 scripts/datasheet_plots.py settle $(RUNS)/settle/slow --out doc/img/settle.png
+	python3 scripts/datasheet_plots.py noise tt=$(RUNS)/noise/tt slow=$(RUNS)/noise/slow --out doc/img/noise.png
+	python3 scripts/datasheet_plots.py levels $(foreach corner,tt slow fast,$(corner)=$(RUNS)/model/$(corner)/detector/level_curve.txt) \
 	  --out doc/img/levels.png
 	python3 scripts/datasheet_plots.py thresholds $(RECORDS)/thresholds-vref.txt --out doc/img/thresholds_vref.png
 	python3 scripts/datasheet_plots.py spread $(RECORDS)/mismatch300-tt-samples.csv $(RECORDS)/mismatch300-slow-samples.csv \
