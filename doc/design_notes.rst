@@ -284,6 +284,34 @@ Startup times read on the run's own time points
    own points, which are 0.11 µs apart on the 100 µs ramp, so a time can
    read up to 0.22 µs short there. Its known-answer test allows for that.
 
+Second transient in a co-simulated deck
+   With the tracker in Icarus through ``d_cosim``, a second ``tran`` in the
+   same ngspice process hangs. ``loop`` therefore calibrates the reference
+   in the same transient: it stops at 300 ns, sets the reference to the
+   detector level measured over the last 50 ns, and resumes.
+
+Truncation tolerance under XSPICE
+   With a ``d_cosim`` instance in the deck, ngspice cuts the truncation
+   tolerance to 1, and ``loop`` took 365 s at tt. ``.options xtrtol=7``
+   keeps the default that the other benches use. The detector level moved
+   by less than 0.1 mV and the run took 283 s.
+
+Reset from time zero
+   Icarus misses a reset that is already low at time zero, so the tracker
+   came out of it unknown. The bench's reset falls at 1 ns.
+
+Time step of the closed loop
+   A 200 ps largest step moved the detector level by 0.7 mV against 50 ps
+   and changed the final code at tt from 60 to 59. 100 ps, with the
+   decision breakpoints of the other benches, moves it by 0.02 mV at tt and
+   0.09 mV at fast_cold.
+
+Ready long after a supply ramp
+   After a ramp from zero, ``ready`` rises 26 to 77 µs later, once the
+   detector has settled, so a run limit of 11 µs ended the 1 µs ramp case
+   before the loop could start. The ramp cases now run for the ramp plus
+   120 µs.
+
 Model
 -----
 

@@ -262,3 +262,34 @@ def test_bias_loop_refuses(tmp_path, cell_scale, open_scale):
                              replace=(BIAS_OPEN, open_loop_stub(0.5, 0, open_scale)))
     assert code == 0
     assert "gain_db" not in figures
+
+
+COSIM = re.compile(r"\$ROOT/build/cosim/tracker_cosim\.vvp")
+
+
+def tracker_vvp(tmp_path):
+    """Compile the tracker for co-simulation into the test's own folder."""
+    vvp = tmp_path / "tracker_cosim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), os.path.join(ROOT, "tb", "tracker_cosim.sv"),
+                    os.path.join(ROOT, "rtl", "tracker.sv")], check=True)
+    return str(vvp)
+
+
+# Step the code down to the first one inside the band, then lock after eight holds
+# From 1.5 dB above, a detector of 1 V/V leaves 37.7 mV to lose in steps of 0.25 dB:
+# code 60 is still 11.8 mV above, code 59 is 5.9 mV above and inside the 10 mV band.
+def test_loop_locks_known_code(tmp_path):
+    code, figures = run_deck(tmp_path, "loop", {}, replace=(COSIM, tracker_vvp(tmp_path)))
+    assert code == 0
+    assert figures["failures"] == 0
+    assert figures["final_code"] == 59
+    assert figures["cycles_to_lock"] == 48
+    assert figures["lock_error_mv"] == pytest.approx(5.9, abs=0.2)
+
+
+# Count a loop that never locks, with an offset that calls every level too strong
+def test_loop_counts_missing_lock(tmp_path):
+    code, figures = run_deck(tmp_path, "loop", {"preamp_offset": 0.05}, replace=(COSIM, tracker_vvp(tmp_path)))
+    assert code == 0
+    assert figures["failures"] >= 1
+    assert "cycles_to_lock" not in figures
