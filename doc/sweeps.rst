@@ -163,9 +163,10 @@ Thresholds at another reference
 -------------------------------
 
 ``make thresholds-vref`` runs ``thresholds`` without mismatch at a reference
-of 0.8 V and 1.0 V. The band follows the reference as vref/90, so the
-thresholds lie at ±8.9 mV and ±11.1 mV from it. The errors below are taken
-against those values, at the reference source.
+of 0.8, 0.9 and 1.0 V. The band follows the reference as vref/90, so the
+thresholds lie at ±8.9, ±10 and ±11.1 mV from it. The errors below are taken
+against those values, at the reference source. The error changes by less
+than 0.15 mV over the range.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +180,10 @@ against those values, at the reference source.
      - -0.53 mV
      - -0.59 mV
    * - tt
+     - 0.9 V
+     - -0.55 mV
+     - -0.61 mV
+   * - tt
      - 1.0 V
      - -0.57 mV
      - -0.71 mV
@@ -186,6 +191,10 @@ against those values, at the reference source.
      - 0.8 V
      - -0.20 mV
      - -0.74 mV
+   * - slow
+     - 0.9 V
+     - -0.22 mV
+     - -0.83 mV
    * - slow
      - 1.0 V
      - -0.24 mV

@@ -96,12 +96,13 @@ def thresholds(args):
                 continue
             figures = dict(item.split("=") for item in match.group(3).split(", "))
             points.setdefault(match.group(1), []).append(
-                (float(match.group(2)), float(figures["upper_x"]), float(figures["lower_x"])))
+                (float(match.group(2)), float(figures["upper_x"]), float(figures["lower_x"]),
+                 float(figures["upper_error_mv"]), float(figures["lower_error_mv"])))
     if not points:
         raise SystemExit(f"datasheet_plots: no thresholds in {args.inputs[0]}")
 
-    # Plot each threshold's distance from the reference against the band it should give
-    figure, axes = plt.subplots()
+    # Plot each threshold's distance from the reference, and its error against ±vref/90
+    figure, (axes, errors) = plt.subplots(1, 2, figsize=(7.0, 3.2))
     reference = [0.75, 1.05]
     axes.plot(reference, [1000 * v / 90 for v in reference], color="grey", linewidth=0.8, label="±vref/90")
     axes.plot(reference, [-1000 * v / 90 for v in reference], color="grey", linewidth=0.8)
@@ -110,10 +111,16 @@ def thresholds(args):
         vref = [row[0] for row in rows]
         axes.plot(vref, [1000 * (row[1] - row[0]) for row in rows], "o-", color=f"C{index}", label=f"{corner}")
         axes.plot(vref, [1000 * (row[2] - row[0]) for row in rows], "o-", color=f"C{index}")
+        errors.plot(vref, [row[3] for row in rows], "o-", color=f"C{index}", label=f"{corner} upper")
+        errors.plot(vref, [row[4] for row in rows], "s--", color=f"C{index}", label=f"{corner} lower")
     axes.set_xlabel("Reference (V)")
     axes.set_ylabel("Threshold less reference (mV)")
-    axes.set_title("Narrow-band thresholds against the reference, no mismatch")
     axes.legend(fontsize=7)
+    errors.set_xlabel("Reference (V)")
+    errors.set_ylabel("Threshold error at the source (mV)")
+    errors.legend(fontsize=7, loc="lower left")
+    figure.suptitle("Narrow-band thresholds against the reference, no mismatch")
+    figure.tight_layout()
     figure.savefig(args.out)
 
 
