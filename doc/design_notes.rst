@@ -197,7 +197,7 @@ Kickback against the threshold budget
    and -0.03 and -0.82 mV at slow, so the lower threshold at slow sets the
    budget. The figures of the 30- and 300-sample runs are in the sweeps
    document. Over 30 samples the lower threshold at slow reaches 4.14 mV,
-   and over 229 samples 4.07 mV. The budget stays open.
+   and over 300 samples 4.06 mV. The budget stays open.
 
 Benches
 -------
@@ -311,6 +311,15 @@ Ready long after a supply ramp
    detector has settled, so a run limit of 11 µs ended the 1 µs ramp case
    before the loop could start. The ramp cases now run for the ramp plus
    120 µs.
+
+Breakpoints on the clock's own corners
+   ``loop`` places a breakpoint every 100 ps from 49.8 ns after each period
+   start, so two of them fall on the clock source's corners at 50 ns and
+   51 ns. In runs longer than 61 µs (the 1 µs ramp at slow, the 100 µs ramp
+   at tt) both stopped at exactly 61.35 µs on a time step too small, at
+   the clock source, whatever the corner. The records past 61 µs take a
+   90 ps breakpoint grid, which never meets those corners. The shorter
+   runs of CI keep the 100 ps grid.
 
 Model
 -----

@@ -11,12 +11,15 @@ Threshold mismatch, 300 samples
 -------------------------------
 
 ``make mismatch300`` runs ``thresholds`` with 300 fixed-seed mismatch samples
-at tt and at slow, in the narrow range with the reference at 900 mV, with the
-preamp, latch and ladder extracted. Errors are taken against the reference
-source. Every run that finished found both thresholds inside its search
-window. The run of this commit was stopped after 229 of the 300 samples at
-slow, so it wrote no record file. The figures below were read from the
-logs of its finished runs, and those at slow cover 229 samples.
+at tt (``make mismatch300-tt``) and at slow (``make mismatch300-slow``), in
+the narrow range with the reference at 900 mV, with the preamp, latch and
+ladder extracted. Errors are taken against the reference source. Every run
+found both thresholds inside its search window. The slow run wrote
+``doc/records/mismatch300-slow.txt``. The tt run was made before the target
+was split by corner, on the same circuits, and wrote no record file, so its
+samples were collected from its run logs. ``scripts/mismatch_samples.py``
+writes each run's samples to ``doc/records/mismatch300-tt-samples.csv`` and
+``mismatch300-slow-samples.csv``, from which the figures below were taken.
 
 .. list-table::
    :header-rows: 1
@@ -47,23 +50,23 @@ logs of its finished runs, and those at slow cover 229 samples.
      - 3.84 mV
    * - slow
      - upper
-     - 229
-     - -2.53 to 1.82 mV
-     - -0.11 mV
-     - 0.87 mV
-     - 0.09 mV
-     - 3.26 mV
+     - 300
+     - -2.53 to 2.96 mV
+     - -0.06 mV
+     - 0.91 mV
+     - 0.11 mV
+     - 3.37 mV
    * - slow
      - lower
-     - 229
+     - 300
      - -3.12 to 2.36 mV
-     - -0.81 mV
-     - 0.90 mV
-     - -0.65 mV
-     - 4.07 mV
+     - -0.82 mV
+     - 0.89 mV
+     - -0.66 mV
+     - 4.06 mV
 
 The design budget of \|mean\| + 3.63 sigma ≤ 4 mV is missed on the lower
-threshold at slow (4.07 mV), and met on the others. Judged as 3 sigma about
+threshold at slow (4.06 mV), and met on the others. Judged as 3 sigma about
 the mean, as the rows of the specification judge 30 samples, the worst is
 -3.50 mV (lower, slow) against ±5 mV.
 
