@@ -40,9 +40,11 @@ gives every figure.
 The datasheet (`doc/datasheet.rst`) lists every row with its worst figure,
 where it was met and what it was simulated on. Its table comes from the
 whole sign-off, `signoff run` on every configuration as `.ci/run` ran it on
-a clean clone of commit 4326da6: it ended SIGNOFF PASS on the channel, latch and ladder configurations and SIGNOFF OPEN on the preamp configuration, whose one failure (its gain budget) is pending, and exit 0, in
-29 minutes on 8 cores, while two closed-loop records ran beside it at
-a lower priority. The preamp, the latch and the ladder are drawn, and every
+a clean clone of commit 4326da6. It ended SIGNOFF PASS on the channel,
+latch and ladder configurations, and SIGNOFF OPEN on the preamp
+configuration, whose one failure (its gain budget) is pending. It exited 0
+in 29 minutes on 8 cores, while two closed-loop records ran beside it at a
+lower priority. The preamp, the latch and the ladder are drawn, and every
 bench simulates their netlists as extracted from the layout (capacitance
 only). The detector and the bias are schematics with estimated wire loads.
 Rows without a named corner run at five corners: tt, slow (ss, 1.62 V,
@@ -71,15 +73,15 @@ channel configuration. The `loop` runs are the longest, about 360 s each.
 
 The planted faults are `no_startup` (the bias loses its start-up, caught by
 `startup`), `half_hold_sink` (the detector's hold-cap sink drawn with 8
-fingers instead of 16, caught by `settle_fall` at slow), `tap_slip` (the
-ladder script takes the TAP4 tap one unit low, caught by LVS) and
-`tracker_rail_lock` (the tracker clears `lock` only when the code moves,
-caught by `logic_bench`). `half_hold_sink` is the one that moves a figure
-of the model: at tt the `model` bench reads a fall slew of 2.96 mV/ns
-(`model.fall_slew_v_ns`) against 4.19 mV/ns, a 29 % drop, and a detector
-level at 200 mV peak (`model.detector_level_v`) of 0.928 V against
-0.898 V, 30 mV higher, from `signoff sim` runs of that bench on a patched
-copy and on the tree.
+fingers instead of 16, caught by `settle_fall` at slow, 72.0 ns against 60
+ns), `tap_slip` (the ladder script takes the TAP4 tap one unit low, caught
+by LVS) and `tracker_rail_lock` (the tracker clears `lock` only when the
+code moves, caught by `logic_bench` with 19 failures). `half_hold_sink` is
+the one that moves a figure of the model: at tt the `model` bench reads a
+fall slew of 2.96 mV/ns (`model.fall_slew_v_ns`) against 4.19 mV/ns, a 29 %
+drop, and a detector level at 200 mV peak (`model.detector_level_v`) of
+0.928 V against 0.898 V, 30 mV higher, from `signoff sim` runs of that bench
+on a patched copy and on the tree.
 
 Still open, and listed in `signoff/pending`:
 
