@@ -341,3 +341,16 @@ Preamp transfer from a DC sweep
    start-up nodes need about 95 Newton iterations at each point. The model
    bench sweeps each pair with a 5 mV transient staircase instead.
 
+Tracker
+-------
+
+Unknown inputs in the reset test
+   The reset test drives ``up``, ``down`` and ``ready`` with unknown and
+   changing values around each reset and counts every cycle with an unknown
+   ``code`` or ``lock`` bit. It runs the RTL in Icarus, which takes an
+   unknown condition in an ``if`` as false, so an unknown ``ready`` reads as
+   high and an unknown pair as a hold. The test therefore catches a register
+   that reset misses (``lock`` left out gave 3 unknown cycles, ``code`` left
+   out 4526), but it cannot show an unknown input spreading into the state.
+   A gate-level run of the routed netlist would; it is not run.
+
