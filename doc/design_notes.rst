@@ -318,8 +318,12 @@ Breakpoints on the clock's own corners
    51 ns. In runs longer than 61 µs (the 1 µs ramp at slow, the 100 µs ramp
    at tt) both stopped at exactly 61.35 µs on a time step too small, at
    the clock source, whatever the corner. The records past 61 µs take a
-   90 ps breakpoint grid, which never meets those corners. The shorter
-   runs of CI keep the 100 ps grid.
+   90 ps breakpoint grid, which misses those two corners. The 100 µs ramp
+   on that grid then stopped at 122.1 µs, on a period boundary, where the
+   grid's repeat and the clock source's rising corner both fall at 100 ns.
+   The fix is a grid that starts and repeats away from every corner of the
+   clock source. It is not built or run yet, so the 100 µs ramp record is
+   still open. The shorter runs of CI keep the 100 ps grid.
 
 Model
 -----

@@ -216,3 +216,80 @@ Every decision is right at every point. The slowest decision is 4.9 ns (slow,
 0.65 V), and at 0.70 V and above it is at most 3.5 ns. The differential kick
 on the inputs is largest at low common mode, 26 mV at fast and 0.70 V, and
 falls to 5 to 6 mV at 1.3 V. The latch draws 2.1 to 4.8 µA from its supply.
+
+Closed loop from below and from supply ramps
+--------------------------------------------
+
+``make loop-records`` runs the ``loop`` deck, the whole channel on
+transistors with the tracker acting through ``d_cosim``, in the cases that
+CI leaves out. The gain stage in the bench steps the IF by 0.25 dB a code,
+and the band is narrow. From 1.5 dB below, the reference is set to the
+detector level for 200 mV peak, as in CI. From a supply ramp, the reference
+is the bench's 0.9 V, because the calibration needs a settled supply, and
+the IF is 1.5 dB above 200 mV peak from time zero. The tracker's reset is
+released at 11 ns, so it is held by ``ready`` alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - ``ready`` after
+     - Cycles to lock
+     - Final code
+     - Failures
+     - Record
+   * - 1.5 dB below
+     - tt
+     - (up at start)
+     - 40
+     - 68
+     - 0
+     - ``loop-records-short.txt``
+   * - 1.5 dB below
+     - slow
+     - (up at start)
+     - 40
+     - 68
+     - 0
+     - ``loop-records-short.txt``
+   * - 1 µs ramp
+     - tt
+     - 43.1 µs
+     - 470
+     - 60
+     - 0
+     - ``loop-records-short.txt``
+   * - 1 µs ramp
+     - slow
+     - 79.9 µs
+     - 829
+     - 61
+     - 0
+     - ``loop-records-slow-ramp.txt``
+   * - 100 µs ramp
+     - tt
+     - not reached
+     - none
+     - 64
+     - 1 (stopped)
+     - ``loop-records-100u.txt``
+
+From below, the code steps up from 64 to 68, one step every 8 cycles, and
+``lock`` rises after 40 cycles, as from above. After a ramp, the code stays
+at 64 and ``lock`` low while ``ready`` is low, then the loop steps the code
+and locks. Cycles are counted from the start of the run, so after a ramp
+they include the wait for ``ready``.
+
+The first runs of the 1 µs ramp at slow and of the 100 µs ramp at tt both
+stopped at 61.35 µs on a time step too small at the clock source, before
+``ready`` rose (``loop-records-short.txt`` and a first
+``loop-records-100u.txt``). The design notes give the cause. Both were run
+again on a 90 ps breakpoint grid (``make loop-records-slow-ramp`` and
+``make loop-records-100u``), the 100 µs ramp also with a largest step of
+200 ps so that it would finish in about 75 minutes. The 1 µs ramp at slow then ran through and locked. The 100 µs
+ramp stopped again, at 122.1 µs, on a time step too small at a period
+boundary, before ``ready`` rose. Up to there the code held at 64 and
+``lock`` stayed low. That record is open. The ``startup`` bench shows
+``ready`` 49 µs after a 100 µs ramp at tt, and 77 to 86 µs at slow and
+slow_hot, with the bias and its loads alone.

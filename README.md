@@ -90,9 +90,11 @@ Still open, and listed in `signoff/pending`:
 - the design budget of \|mean\| + 3.63 sigma ≤ 4 mV on the lower threshold
   at slow (4.14 mV over 30 samples, 4.06 mV over 300), after six recorded
   attempts;
-- the records of the closed loop from a 1 µs supply ramp at slow and from a
-  100 µs ramp at tt, still running after a first run of both stopped on a
-  time step too small (see `doc/sweeps.rst`).
+- the record of the closed loop from a 100 µs supply ramp at tt, which
+  stopped twice on a time step too small where breakpoints of the bench
+  meet corners of its clock source, before `ready` rose (see
+  `doc/sweeps.rst`). The 1 µs ramps at tt and slow and the runs from 1.5 dB
+  below lock with no failure.
 
 ## Set-up
 
