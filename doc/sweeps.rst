@@ -283,8 +283,8 @@ they include the wait for ``ready``.
 
 The first runs of the 1 µs ramp at slow and of the 100 µs ramp at tt both
 stopped at 61.35 µs on a time step too small at the clock source, before
-``ready`` rose (``loop-records-short.txt`` and a first
-``loop-records-100u.txt``). The design notes give the cause. Both were run
+``ready`` rose (``loop-records-short.txt``, and the first run of ``make
+loop-records-100u``, whose record the second run replaced). The design notes give the cause. Both were run
 again on a 90 ps breakpoint grid (``make loop-records-slow-ramp`` and
 ``make loop-records-100u``), the 100 µs ramp also with a largest step of
 200 ps so that it would finish in about 75 minutes. The 1 µs ramp at slow then ran through and locked. The 100 µs
