@@ -248,10 +248,14 @@ circuit:
      - ``ready`` a fixed delay after ``supply_on``
 
 Every parameter comes from simulations of the blocks alone at the corner,
-made by the ``model`` bench, never from the channel's own trip points. The
-bench then searches all four thresholds on the transistors and on the model
-and prints the worst gap (``threshold_gap_mv``). The defaults in the source
-are the tt values. The model's offsets do not include the latch's kick back
+made by the ``model`` bench, never from the channel's own trip points,
+with one exception: ``ready``'s delay stays at its 1.5 µs default at every
+corner and is not simulated, because no model row depends on it. The
+bench then searches all four thresholds on the transistors (nominal, a
+±5 mV bracket about each ideal edge, then seven halvings) and on the model
+with its noise switched off, and prints the worst gap
+(``threshold_gap_mv``). The slew runs with the noise on. The defaults in
+the source are the tt values. The model's offsets do not include the latch's kick back
 through the preamps onto ``vdet`` and ``vband``, which the transistors show,
 so its gap is largest at fast_cold.
 

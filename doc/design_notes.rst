@@ -340,6 +340,13 @@ Kickback that the blocks alone do not show
    elsewhere. A kickback term measured on blocks would close it. It is not
    modelled yet.
 
+Bracket of the model's transistor search
+   The ``model`` bench searches each transistor threshold within ±5 mV of
+   its ideal edge, where ``thresholds`` uses ±10 mV about the static
+   crossing. Narrowing the bracket from ±10 to ±5 mV moved the slow result
+   by 0.16 mV, two steps of the search, so the two benches can differ by
+   that much on the same threshold.
+
 Preamp transfer from a DC sweep
    A ``.dc`` sweep of the preamp took about 30 s, because the bias cell's
    start-up nodes need about 95 Newton iterations at each point. The model
