@@ -145,7 +145,8 @@ Closed loop
 The ``loop`` bench runs the whole channel on transistors with the tracker
 acting during the run, through ``d_cosim`` and Icarus, and a gain stage of
 0.25 dB a code in the bench. The reference is set to the detector level for
-200 mV peak, and the IF starts 1.5 dB above it at code 64. At every corner
+200 mV peak, and the IF starts 1.5 dB above it at code 64. In the
+clean-clone run of the Performance section, at every corner
 the code steps down from 64 to 60, one step every eight cycles, and
 ``lock`` rises after 40 cycles (4.3 µs), with ``vdet`` inside the narrow
 band and no code change while locked. From 1.5 dB below, the code steps up
@@ -157,7 +158,7 @@ runs from supply ramps.
 
 The model runs the loop's longest case, a full-scale slew of 127 codes from
 one rail to the other, in 1024 cycles plus the latency of the first
-decision: 102.45 µs at every corner, against 104 µs.
+decision: 102.45 µs at every corner of the same run, against 104 µs.
 
 Thresholds and noise
 --------------------
