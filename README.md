@@ -44,7 +44,10 @@ a clean clone of commit 4326da6. It ended SIGNOFF PASS on the channel,
 latch and ladder configurations, and SIGNOFF OPEN on the preamp
 configuration, whose one failure (its gain budget) is pending. It exited 0
 in 29 minutes on 8 cores, while two closed-loop records ran beside it at a
-lower priority. The preamp, the latch and the ladder are drawn, and every
+lower priority. A second clean-clone run, of commit 1bb7641 alone on the
+machine, gave the same verdicts and 73 passing tests in 35 minutes, over
+the 30 minutes that CI aims at; the five `loop` runs of about 6 minutes
+each are the largest addition. The preamp, the latch and the ladder are drawn, and every
 bench simulates their netlists as extracted from the layout (capacitance
 only). The detector and the bias are schematics with estimated wire loads.
 Rows without a named corner run at five corners: tt, slow (ss, 1.62 V,
