@@ -74,7 +74,9 @@ set source = "$&source"
 set pin = "$&pin"
 
 * Find the static crossing of each preamp
-dc Vsweep $&sweep_low $&sweep_high 0.2m
+* Each point of the sweep needs gmin stepping, so the step is 1 mV; the crossings it finds
+* by interpolation match a 0.2 mV sweep to 1 uV.
+dc Vsweep $&sweep_low $&sweep_high 1m
 let upper_x = -1
 let lower_x = -1
 meas dc upper_x find v(vdet) when v(hi_p)=v(hi_n)
