@@ -16,6 +16,8 @@
 * default of 7 that the other benches use, which moves the level by less than 0.1 mV.
 .param case=0
 .param maxstep=100p brkstep=100p
+* Delay of the breakpoint grid, taken by the record of the 100 us ramp (see the design notes)
+.param grid_delay=0
 .options xtrtol=7
 .csparam maxstep={maxstep}
 .param vref_set=0.9
@@ -65,7 +67,7 @@ Vbreak breakpoints 0 pwl(0 0 {49.8n + 0*brkstep} 0 {49.8n + 1*brkstep} 0 {49.8n 
 + {49.8n + 19*brkstep} 0 {49.8n + 20*brkstep} 0 {49.8n + 21*brkstep} 0 {49.8n + 22*brkstep} 0
 + {49.8n + 23*brkstep} 0 {49.8n + 24*brkstep} 0 {49.8n + 25*brkstep} 0 {49.8n + 26*brkstep} 0
 + {49.8n + 27*brkstep} 0 {49.8n + 28*brkstep} 0 {49.8n + 29*brkstep} 0 {49.8n + 30*brkstep} 0
-+ {49.8n + 31*brkstep} 0 {49.8n + 32*brkstep} 0 100n 0) r=0
++ {49.8n + 31*brkstep} 0 {49.8n + 32*brkstep} 0 100n 0) r=0 td={grid_delay}
 Rbreak breakpoints 0 1k
 
 * Tracker inputs: a kit gate on each output, and a second one to restore the sense

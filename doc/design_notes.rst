@@ -248,6 +248,14 @@ Sentinel below zero
    ``latch.sp`` took any negative Q as a failed measure, and Q settles a few
    nV below zero. The sentinel is now -100 V.
 
+Static sweep in gmin steps
+   Every point of the static sweep in ``thresholds`` needed gmin stepping,
+   so the 301 points of a 0.2 mV sweep took 65 s of a 97 s run, and the 60
+   sample runs took 7637 s of the 12283 s that the channel's CI run of
+   1bb7641 simulated. The sweep now steps 1 mV. On the first six samples at
+   slow the crossings moved by at most 1 µV and the trips by 0.001 mV
+   against that run, and a run takes about 55 s.
+
 A staircase source swept in DC
    A B-source's ``time`` is the swept value in a ``.dc`` sweep, so the
    threshold staircase put ``vdet`` at -2 kV. The staircase is gated off by a
@@ -317,13 +325,27 @@ Breakpoints on the clock's own corners
    start, so two of them fall on the clock source's corners at 50 ns and
    51 ns. In runs longer than 61 µs (the 1 µs ramp at slow, the 100 µs ramp
    at tt) both stopped at exactly 61.35 µs on a time step too small, at
-   the clock source, whatever the corner. The records past 61 µs take a
-   90 ps breakpoint grid, which misses those two corners. The 100 µs ramp
-   on that grid then stopped at 122.1 µs, on a period boundary, where the
-   grid's repeat and the clock source's rising corner both fall at 100 ns.
-   The fix is a grid that starts and repeats away from every corner of the
-   clock source. It is not built or run yet, so the 100 µs ramp record is
-   still open. The shorter runs of CI keep the 100 ps grid.
+   the clock source, whatever the corner. The 1 µs ramp at slow then ran
+   through on a 90 ps grid, which misses those two corners. The 100 µs ramp
+   on that grid, at a 200 ps largest step, stopped at 122.1 µs, on a period
+   boundary, where the grid's repeat and a corner of the clock source both
+   fall at 100 ns.
+
+   Delaying the whole 100 ps grid by 50 ps keeps every point off the clock
+   source's corners. Copies of the deck run for the first 3 µs of the
+   100 µs ramp at a 100 ps largest step still stopped on a time step too
+   small, always at the first point of a period's grid: at 2.15 µs, and at
+   1.95 to 2.55 µs with gear integration, an ITL4 of 100, a 1 TΩ shunt on
+   every node, or the same grid from nine pulse sources. Just before the
+   stop, the clock source's current changed sign at every 100 ps step
+   (±12 nA), with the bench supply near 45 mV. Without the grid, or with
+   the pulse grid and a clock scaled by the bench supply, the run passed
+   3 µs; the whole run without the grid was stopped unfinished after 67
+   minutes of CPU, to free the machine. At a 200 ps largest step, the
+   delayed grid ran the whole 100 µs ramp to lock (``make
+   loop-records-100u``, 97 minutes of CPU), and that is the record. The
+   cause of the stops at 100 ps is not found. CI's runs of about 5 µs take
+   the 100 ps grid without a delay, and have not stopped.
 
 Model
 -----

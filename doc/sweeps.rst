@@ -269,10 +269,10 @@ released at 11 ns, so it is held by ``ready`` alone.
      - ``loop-records-slow-ramp.txt``
    * - 100 µs ramp
      - tt
-     - not reached
-     - none
-     - 64
-     - 1 (stopped)
+     - 139.05 µs
+     - 1429
+     - 60
+     - 0
      - ``loop-records-100u.txt``
 
 From below, the code steps up from 64 to 68, one step every 8 cycles, and
@@ -284,12 +284,16 @@ they include the wait for ``ready``.
 The first runs of the 1 µs ramp at slow and of the 100 µs ramp at tt both
 stopped at 61.35 µs on a time step too small at the clock source, before
 ``ready`` rose (``loop-records-short.txt``, and the first run of ``make
-loop-records-100u``, whose record the second run replaced). The design notes give the cause. Both were run
-again on a 90 ps breakpoint grid (``make loop-records-slow-ramp`` and
-``make loop-records-100u``), the 100 µs ramp also with a largest step of
-200 ps so that it would finish in about 75 minutes. The 1 µs ramp at slow then ran through and locked. The 100 µs
-ramp stopped again, at 122.1 µs, on a time step too small at a period
-boundary, before ``ready`` rose. Up to there the code held at 64 and
-``lock`` stayed low. That record is open. The ``startup`` bench shows
-``ready`` 49 µs after a 100 µs ramp at tt, and 77 to 86 µs at slow and
+loop-records-100u``). The design notes give the cause and every later try.
+The 1 µs ramp at slow ran through on a 90 ps breakpoint grid (``make
+loop-records-slow-ramp``). The 100 µs ramp stopped again on that grid, at
+122.1 µs, and then ran through on the 100 ps grid delayed by 50 ps, with a
+largest step of 200 ps (``make loop-records-100u``, 97 minutes of CPU). In
+that record the code held at 64 and ``lock`` stayed low until ``ready`` rose
+at 139.05 µs, 39 µs after the supply was up; the loop then stepped the code
+to 60 and locked at 142.9 µs, with ``vdet`` 9.31 mV above the reference,
+inside the 10.0 mV band edge. The 200 ps step moves the detector level by
+about 0.7 mV against 50 ps (design notes, time step of the closed loop), so
+this record's level is less exact than the others'. The ``startup`` bench
+shows ``ready`` 49 µs after a 100 µs ramp at tt, and 77 to 86 µs at slow and
 slow_hot, with the bias and its loads alone.

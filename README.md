@@ -92,12 +92,12 @@ Still open, and listed in `signoff/pending`:
   recorded attempts;
 - the design budget of \|mean\| + 3.63 sigma ≤ 4 mV on the lower threshold
   at slow (4.14 mV over 30 samples, 4.06 mV over 300), after six recorded
-  attempts;
-- the record of the closed loop from a 100 µs supply ramp at tt, which
-  stopped twice on a time step too small where breakpoints of the bench
-  meet corners of its clock source, before `ready` rose (see
-  `doc/sweeps.rst`). The 1 µs ramps at tt and slow and the runs from 1.5 dB
-  below lock with no failure.
+  attempts.
+
+The closed-loop records from 1.5 dB below and from 1 µs and 100 µs supply
+ramps (`make loop-records`, in `doc/sweeps.rst`) all lock with no failure.
+The 100 µs ramp ran through only at a 200 ps largest step, on a delayed
+breakpoint grid; the design notes give the runs that stopped.
 
 ## Set-up
 
