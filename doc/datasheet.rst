@@ -129,7 +129,7 @@ Performance
 
 The figures below come from the whole sign-off, ``signoff run`` on every
 configuration in ``signoff/``, as ``.ci/run`` ran it on a clean clone of
-commit 4326da6. The preamp, latch and ladder are simulated as extracted
+commit d3a8e2a. The preamp, latch and ladder are simulated as extracted
 from their layouts (capacitance only), and the detector and bias as
 schematics with estimated wire loads. Noise is an estimate from ``.noise``,
 because ngspice has no periodic noise analysis. The tracker's rows run

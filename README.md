@@ -40,14 +40,14 @@ gives every figure.
 The datasheet (`doc/datasheet.rst`) lists every row with its worst figure,
 where it was met and what it was simulated on. Its table comes from the
 whole sign-off, `signoff run` on every configuration as `.ci/run` ran it on
-a clean clone of commit 4326da6. It ended SIGNOFF PASS on the channel,
-latch and ladder configurations, and SIGNOFF OPEN on the preamp
-configuration, whose one failure (its gain budget) is pending. It exited 0
-in 29 minutes on 8 cores, while two closed-loop records ran beside it at a
-lower priority. A second clean-clone run, of commit 1bb7641 alone on the
-machine, gave the same verdicts and 73 passing tests in 35 minutes, over
-the 30 minutes that CI aims at; the five `loop` runs of about 6 minutes
-each are the largest addition. The preamp, the latch and the ladder are drawn, and every
+a clean clone of commit d3a8e2a, alone on the machine. It ended SIGNOFF
+PASS on the channel, latch and ladder configurations, and SIGNOFF OPEN on
+the preamp configuration, whose one failure (its gain budget) is pending.
+All 73 tests passed, and it exited 0 in 1496 s (25 minutes) on 8 cores.
+An earlier run, of commit 1bb7641, took 35 minutes; the threshold search's
+static sweep now steps 1 mV instead of 0.2 mV, which cut its 60 sample
+runs from 7637 s to 3252 s of CPU and moved the worst lower threshold
+from -3.5427 to -3.5429 mV (design notes). The preamp, the latch and the ladder are drawn, and every
 bench simulates their netlists as extracted from the layout (capacitance
 only). The detector and the bias are schematics with estimated wire loads.
 Rows without a named corner run at five corners: tt, slow (ss, 1.62 V,
@@ -71,8 +71,8 @@ Rows without a named corner run at five corners: tt, slow (ss, 1.62 V,
 | Tracker bench failures, reset unknowns | 0, 0 | 0, 0 | RTL |
 | Tracker flow: violations, setup and hold slack at slow and fast, 5 % derate | 0, ≥ 0, ≥ 0 | 0, 26.84 ns, 0.158 ns | routed layout |
 
-The CI run took 10646 s of single-thread simulation in 129 runs of the
-channel configuration. The `loop` runs are the longest, about 360 s each.
+The CI run took 8069 s of single-thread simulation in 129 runs of the
+channel configuration. The `loop` runs are the longest, 419 to 446 s each.
 
 The planted faults are `no_startup` (the bias loses its start-up, caught by
 `startup`), `half_hold_sink` (the detector's hold-cap sink drawn with 8
