@@ -297,3 +297,8 @@ about 0.7 mV against 50 ps (design notes, time step of the closed loop), so
 this record's level is less exact than the others'. The ``startup`` bench
 shows ``ready`` 49 µs after a 100 µs ramp at tt, and 77 to 86 µs at slow and
 slow_hot, with the bias and its loads alone.
+
+The design review asks for both ramps at slow and fast. ``make
+loop-records-ramp-corners`` runs the 1 µs ramp at fast and the 100 µs ramp
+at slow and fast. It has not been recorded yet, and is pending as
+``loop_ramp_corners``.

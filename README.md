@@ -92,10 +92,25 @@ Still open, and listed in `signoff/pending`:
   recorded attempts;
 - the design budget of \|mean\| + 3.63 sigma ≤ 4 mV on the lower threshold
   at slow (4.14 mV over 30 samples, 4.06 mV over 300), after six recorded
-  attempts.
+  attempts;
+- five more budgets of the plan, missed with every row still met: the
+  systematic threshold error (0.83 mV against 0.3 mV), the ripple at `vdet`
+  before a decision (1.66 mV against 1 mV), the detector settling at slow
+  (50.2 ns against 40 ns), the input-pair Vds at 1.62 V and 85 C (0.077 V
+  against 0.15 V) and the latch's noise share (0.141 mV against 0.1 mV);
+  and the model's slew of 102.45 µs against the plan's 1024 cycles of
+  102.4 µs, the extra being the first decision's latency. These figures
+  come from the CI run of d3a8e2a (the systematic error from `make
+  thresholds-vref`), with the preamp, latch and ladder extracted and the
+  detector and bias as schematics. No attempt is
+  recorded against these five and the slew yet, except the kickback
+  attempts that also serve the systematic error;
+- the closed loop from supply ramps at fast, and from the 100 µs ramp at
+  slow, which the design review asks for.
 
-The closed-loop records from 1.5 dB below and from 1 µs and 100 µs supply
-ramps (`make loop-records`, in `doc/sweeps.rst`) all lock with no failure.
+The closed-loop records made so far, from 1.5 dB below and from 1 µs and
+100 µs supply ramps (`make loop-records`, in `doc/sweeps.rst`), all lock
+with no failure.
 The 100 µs ramp ran through only at a 200 ps largest step, on a delayed
 breakpoint grid; the design notes give the runs that stopped.
 
@@ -159,7 +174,7 @@ The sweeps below take longer than CI allows. Their output is recorded in
 | `make settle-corners` | `settle` at tt and fast |
 | `make thresholds-vref` | `thresholds` at a reference of 0.8, 0.9 and 1.0 V, tt and slow, no mismatch |
 | `make latch-check` | the latch alone over the five corners and input common modes from 0.65 to 1.35 V |
-| `make loop-records` | `loop` from 1.5 dB below and from a 1 µs supply ramp at tt and slow, and from a 100 µs ramp at tt |
+| `make loop-records` | `loop` from 1.5 dB below and from a 1 µs supply ramp at tt and slow, and from a 100 µs ramp at tt; `make loop-records-ramp-corners` adds both ramps at fast and the 100 µs ramp at slow (not recorded yet) |
 
 Each sweep takes `SIMFLAGS` for `signoff sim` (for example `SIMFLAGS="-j 4"`).
 `make pictures` redraws the datasheet's curves from the last whole sign-off
