@@ -74,8 +74,8 @@ set source = "$&source"
 set pin = "$&pin"
 
 * Find the static crossing of each preamp
-* Each point of the sweep needs gmin stepping, so the step is 1 mV; the crossings it finds
-* by interpolation match a 0.2 mV sweep to 1 uV.
+* Each point of the sweep needs gmin stepping, so the step is 1 mV; on the seven samples
+* compared, its interpolated crossings matched a 0.2 mV sweep to 1 uV.
 dc Vsweep $&sweep_low $&sweep_high 1m
 let upper_x = -1
 let lower_x = -1
