@@ -47,7 +47,10 @@ All 73 tests passed, and it exited 0 in 1496 s (25 minutes) on 8 cores.
 An earlier run, of commit 1bb7641, took 35 minutes; the threshold search's
 static sweep now steps 1 mV instead of 0.2 mV, which cut its 60 sample
 runs from 7637 s to 3252 s of CPU and moved the worst lower threshold
-from -3.5427 to -3.5429 mV (design notes). The preamp, the latch and the ladder are drawn, and every
+from -3.5427 to -3.5429 mV (design notes). A later clean-clone run, of
+981ec42, whose changes since d3a8e2a are in documents, the pending list, a
+bench comment and make targets, gave the same verdicts and 73 passing tests
+in 1370 s, with three closed-loop records running beside it at nice 19. The preamp, the latch and the ladder are drawn, and every
 bench simulates their netlists as extracted from the layout (capacitance
 only). The detector and the bias are schematics with estimated wire loads.
 Rows without a named corner run at five corners: tt, slow (ss, 1.62 V,
@@ -105,8 +108,8 @@ Still open, and listed in `signoff/pending`:
   detector and bias as schematics. No attempt is
   recorded against these five and the slew yet, except the kickback
   attempts that also serve the systematic error;
-- the closed loop from supply ramps at fast, and from the 100 µs ramp at
-  slow, which the design review asks for.
+- the closed loop from the 100 µs supply ramp at slow, which the design
+  review asks for; the ramps at fast are recorded.
 
 The closed-loop records made so far, from 1.5 dB below and from 1 µs and
 100 µs supply ramps (`make loop-records`, in `doc/sweeps.rst`), all lock
@@ -174,7 +177,7 @@ The sweeps below take longer than CI allows. Their output is recorded in
 | `make settle-corners` | `settle` at tt and fast |
 | `make thresholds-vref` | `thresholds` at a reference of 0.8, 0.9 and 1.0 V, tt and slow, no mismatch |
 | `make latch-check` | the latch alone over the five corners and input common modes from 0.65 to 1.35 V |
-| `make loop-records` | `loop` from 1.5 dB below and from a 1 µs supply ramp at tt and slow, and from a 100 µs ramp at tt; `make loop-records-ramp-corners` adds both ramps at fast and the 100 µs ramp at slow (not recorded yet) |
+| `make loop-records` | `loop` from 1.5 dB below and from a 1 µs supply ramp at tt and slow, and from a 100 µs ramp at tt; `make loop-records-ramp-corners` adds both ramps at fast and the 100 µs ramp at slow (slow not recorded yet) |
 
 Each sweep takes `SIMFLAGS` for `signoff sim` (for example `SIMFLAGS="-j 4"`).
 `make pictures` redraws the datasheet's curves from the last whole sign-off
