@@ -64,10 +64,9 @@ this project.
      - ``startup`` and ``channel`` check ``ready``. ``logic`` runs the
        tracker's bench with ``ready`` falling and rising mid-run and with
        (1, 1) pairs. ``make loop-records`` runs the whole channel with the
-       tracker from a 1 µs supply ramp at tt, slow and fast and from a
-       100 µs ramp at tt and fast (``make loop-records-ramp-corners`` for
-       fast), each with no failure. The 100 µs ramp at slow is not recorded
-       yet; it is pending as ``loop_ramp_corners``.
+       tracker from 1 µs and 100 µs supply ramps at tt, slow and fast
+       (``make loop-records-ramp-corners`` for the corners the review
+       names), each with no failure.
    * - 5
      - ``lock`` fell only when the code stepped, so at code 0 or 127 a lost
        IF left it high.

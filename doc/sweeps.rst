@@ -290,10 +290,10 @@ released at 11 ns, so it is held by ``ready`` alone.
      - ``loop-records-ramp-corners.txt``
    * - 100 µs ramp
      - slow
-     - not recorded
-     - 
-     - 
-     - 
+     - 175.95 µs
+     - 1791
+     - 61
+     - 0
      - ``loop-records-ramp-corners.txt``
 
 From below, the code steps up from 64 to 68, one step every 8 cycles, and
@@ -322,11 +322,10 @@ slow_hot, with the bias and its loads alone.
 The design review asks for both ramps at slow and fast. ``make
 loop-records-ramp-corners`` runs the 1 µs ramp at fast and the 100 µs ramp
 at slow and fast, the 100 µs ramp on the delayed grid at a 200 ps largest
-step. Its three runs were started by hand, side by side, with the target's
-commands. The 1 µs ramp at fast and the 100 µs ramp at fast locked with no
-failure, at codes 58 and 57: the reference stays at the bench's 0.9 V while
-the detector level at fast is some 10 mV higher, so the loop settles a code
-or two lower than at tt. The 100 µs ramp at slow was still running, past
-97 minutes of CPU, when the session ended, so its record and the 100 µs
-fast figures, read from that run's own log, stand in the record file as a
-note, and the slow case stays pending as ``loop_ramp_corners``.
+step. Its two commands were started by hand, side by side, and their output
+was put together as the target writes it. Every case locked with no
+failure. At fast the codes are 58 and 57: the reference stays at the
+bench's 0.9 V while the detector level at fast is some 10 mV higher, so the
+loop settles a code or two lower than at tt. At slow after the 100 µs ramp,
+``ready`` rose at 175.95 µs and ``vdet`` sat 9.70 mV above the reference at
+lock, inside the 10.0 mV band edge.

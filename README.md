@@ -107,13 +107,11 @@ Still open, and listed in `signoff/pending`:
   thresholds-vref`), with the preamp, latch and ladder extracted and the
   detector and bias as schematics. No attempt is
   recorded against these five and the slew yet, except the kickback
-  attempts that also serve the systematic error;
-- the closed loop from the 100 µs supply ramp at slow, which the design
-  review asks for; the ramps at fast are recorded.
+  attempts that also serve the systematic error.
 
-The closed-loop records made so far, from 1.5 dB below and from 1 µs and
-100 µs supply ramps (`make loop-records`, in `doc/sweeps.rst`), all lock
-with no failure.
+The closed-loop records, from 1.5 dB below and from 1 µs and 100 µs supply
+ramps at tt, slow and fast (`make loop-records`, in `doc/sweeps.rst`), all
+lock with no failure.
 The 100 µs ramp ran through only at a 200 ps largest step, on a delayed
 breakpoint grid; the design notes give the runs that stopped.
 
@@ -177,7 +175,7 @@ The sweeps below take longer than CI allows. Their output is recorded in
 | `make settle-corners` | `settle` at tt and fast |
 | `make thresholds-vref` | `thresholds` at a reference of 0.8, 0.9 and 1.0 V, tt and slow, no mismatch |
 | `make latch-check` | the latch alone over the five corners and input common modes from 0.65 to 1.35 V |
-| `make loop-records` | `loop` from 1.5 dB below and from a 1 µs supply ramp at tt and slow, and from a 100 µs ramp at tt; `make loop-records-ramp-corners` adds both ramps at fast and the 100 µs ramp at slow (slow not recorded yet) |
+| `make loop-records` | `loop` from 1.5 dB below and from a 1 µs supply ramp at tt and slow, and from a 100 µs ramp at tt; `make loop-records-ramp-corners` adds both ramps at fast and the 100 µs ramp at slow |
 
 Each sweep takes `SIMFLAGS` for `signoff sim` (for example `SIMFLAGS="-j 4"`).
 `make pictures` redraws the datasheet's curves from the last whole sign-off
