@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := detector ladder preamp latch bias
-DRAWN := preamp latch ladder
+DRAWN := preamp latch ladder detector bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -34,7 +34,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(CURDIR)/build/netlist $<
 	@test -s $@
 
-# Draw the preamp, latch and ladder
+# Draw the five analog blocks
 layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.tcl

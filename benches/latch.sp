@@ -14,20 +14,20 @@ Vdd vdd 0 {vdd}
 Vclock clock_in 0 PULSE({vdd} 0 100n 1n 1n 49n 100n)
 xdrive clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* inputs through the preamp's own loads, four units of 43.5 um a side
+* inputs through the preamp's second stage: its divider loads as a 69 kohm Thevenin source
 * The sign flips 10 ns after each falling edge, which keeps the step out of the kick window
 * and leaves 40 ns for it to settle before the next decision.
 Vinp inp_source 0 PULSE({cm+vdiff/2} {cm-vdiff/2} 160n 1n 1n 99n 200n)
 Vinn inn_source 0 PULSE({cm-vdiff/2} {cm+vdiff/2} 160n 1n 1n 99n 200n)
-XRinp inp_source inp 0 sky130_fd_pr__res_high_po_1p41 l=174
-XRinn inn_source inn 0 sky130_fd_pr__res_high_po_1p41 l=174
+XRinp inp_source inp 0 sky130_fd_pr__res_high_po_0p69 l=144
+XRinn inn_source inn 0 sky130_fd_pr__res_high_po_0p69 l=144
 
-* the preamp's drain load on each input: one pair-A and one pair-B device, off
+* the second stage's output cap and drain on each input, the drain's device off
 Vpair_off pair_off 0 0.45
-XMload_pa inp pair_off pair_off 0 sky130_fd_pr__nfet_01v8_lvt L=1.6 W=100 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
-XMload_pb inp pair_off pair_off 0 sky130_fd_pr__nfet_01v8_lvt L=1.6 W=100 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
-XMload_na inn pair_off pair_off 0 sky130_fd_pr__nfet_01v8_lvt L=1.6 W=100 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
-XMload_nb inn pair_off pair_off 0 sky130_fd_pr__nfet_01v8_lvt L=1.6 W=100 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74
+XCload_p inp 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+XCload_n inn 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+XMload_p inp pair_off pair_off 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMload_n inn pair_off pair_off 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * latch and the tracker's input
 xdut vdd_latch 0 clk inp inn q latch

@@ -15,11 +15,17 @@ module channel_model #(
   parameter real UPPER_GAIN_B         = 7.962,
   parameter real UPPER_LIMIT_B_V      = 0.7926,
   parameter real UPPER_OFFSET_V       = -0.08e-3,
+  parameter real UPPER_GAIN_2         = 6.0,
+  parameter real UPPER_LIMIT_2_V      = 0.35,
+  parameter real UPPER_OFFSET_2_V     = 0.0,
   parameter real LOWER_GAIN_A         = 7.965,
   parameter real LOWER_LIMIT_A_V      = 0.7934,
   parameter real LOWER_GAIN_B         = 7.960,
   parameter real LOWER_LIMIT_B_V      = 0.7944,
   parameter real LOWER_OFFSET_V       = 0.31e-3,
+  parameter real LOWER_GAIN_2         = 6.0,
+  parameter real LOWER_LIMIT_2_V      = 0.35,
+  parameter real LOWER_OFFSET_2_V     = 0.0,
   parameter real UPPER_LATCH_OFFSET_V = 1.19e-3,
   parameter real LOWER_LATCH_OFFSET_V = 1.19e-3,
   parameter real DECISION_NS          = 2.07,
@@ -84,7 +90,10 @@ module channel_model #(
     .LIMIT_A_V(UPPER_LIMIT_A_V),
     .GAIN_B   (UPPER_GAIN_B),
     .LIMIT_B_V(UPPER_LIMIT_B_V),
-    .OFFSET_V (UPPER_OFFSET_V)
+    .OFFSET_V (UPPER_OFFSET_V),
+    .GAIN_2   (UPPER_GAIN_2),
+    .LIMIT_2_V(UPPER_LIMIT_2_V),
+    .OFFSET_2_V(UPPER_OFFSET_2_V)
   ) preamp_upper (
     .ina_p_v(vdet_v + noise_upper_v),
     .ina_n_v(vref_v),
@@ -99,7 +108,10 @@ module channel_model #(
     .LIMIT_A_V(LOWER_LIMIT_A_V),
     .GAIN_B   (LOWER_GAIN_B),
     .LIMIT_B_V(LOWER_LIMIT_B_V),
-    .OFFSET_V (LOWER_OFFSET_V)
+    .OFFSET_V (LOWER_OFFSET_V),
+    .GAIN_2   (LOWER_GAIN_2),
+    .LIMIT_2_V(LOWER_LIMIT_2_V),
+    .OFFSET_2_V(LOWER_OFFSET_2_V)
   ) preamp_lower (
     .ina_p_v(vref_v),
     .ina_n_v(vdet_v + noise_lower_v),

@@ -25,7 +25,7 @@ CODE_STEP_DB = 0.25
 DETECTOR_PEAK_V = 0.2
 PAIR_FIT_V = 0.06
 PAIR_STEPS_MV = range(-120, 125, 5)
-PAIR_DWELL_NS = 40.0
+PAIR_DWELL_NS = 80.0
 
 # Detector staircase: peak amplitude in V and dwell in ns
 # The 6 dB step up from 100 mV and back down dwell longer, for their settling.
@@ -226,6 +226,44 @@ def pair_model(params, input_a, input_b):
             - limit_b * np.tanh(gain_b * input_b / limit_b) + offset)
 
 
+def stage_model(params, first):
+    gain, limit, offset = params
+    return limit * np.tanh(gain * (first + offset) / limit)
+
+
+def refine(model, params, out, limits):
+    """Refine a model's parameters by damped Gauss-Newton; limits index the ones kept positive."""
+    count = len(params)
+    damping = 1e-3
+    error = out - model(params)
+    cost = float(np.sum(error ** 2))
+    for _ in range(200):
+        jacobian = np.empty((len(out), count))
+        for index in range(count):
+            delta = np.zeros(count)
+            delta[index] = 1e-6 * max(abs(params[index]), 1e-3)
+            jacobian[:, index] = (model(params + delta) - model(params)) / delta[index]
+        normal = jacobian.T @ jacobian
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ error)
+        trial = params + step
+        if any(trial[index] <= 0 for index in limits):
+            damping *= 10
+            continue
+        trial_error = out - model(trial)
+        trial_cost = float(np.sum(trial_error ** 2))
+        if trial_cost < cost:
+            converged = cost - trial_cost < 1e-12 * max(cost, 1e-30)
+            params, error, cost = trial, trial_error, trial_cost
+            damping = max(damping / 10, 1e-9)
+            if converged:
+                break
+        else:
+            damping *= 10
+            if damping > 1e9:
+                break
+    return params, error
+
+
 def fit_pairs(input_a, input_b, out, span=PAIR_FIT_V):
     """Fit both pairs' tanh transfers and the offset; return them and the worst error in V."""
     keep = (np.abs(input_a) <= span) & (np.abs(input_b) <= span)
@@ -241,38 +279,29 @@ def fit_pairs(input_a, input_b, out, span=PAIR_FIT_V):
         return np.polyfit(swept[near], out[near], 1)[0]
 
     params = np.array([slope(input_a, input_b), 0.5, -slope(input_b, input_a), 0.5, 0.0])
-
-    # Refine by damped Gauss-Newton
-    damping = 1e-3
-    error = out - pair_model(params, input_a, input_b)
-    cost = float(np.sum(error ** 2))
-    for _ in range(200):
-        jacobian = np.empty((len(out), 5))
-        for index in range(5):
-            delta = np.zeros(5)
-            delta[index] = 1e-6 * max(abs(params[index]), 1e-3)
-            jacobian[:, index] = (pair_model(params + delta, input_a, input_b)
-                                  - pair_model(params, input_a, input_b)) / delta[index]
-        normal = jacobian.T @ jacobian
-        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ error)
-        trial = params + step
-        if trial[1] <= 0 or trial[3] <= 0:
-            damping *= 10
-            continue
-        trial_error = out - pair_model(trial, input_a, input_b)
-        trial_cost = float(np.sum(trial_error ** 2))
-        if trial_cost < cost:
-            converged = cost - trial_cost < 1e-12 * max(cost, 1e-30)
-            params, error, cost = trial, trial_error, trial_cost
-            damping = max(damping / 10, 1e-9)
-            if converged:
-                break
-        else:
-            damping *= 10
-            if damping > 1e9:
-                break
+    params, error = refine(lambda trial: pair_model(trial, input_a, input_b), params, out, (1, 3))
     if params[0] <= 0 or params[2] <= 0:
         raise BenchError("a preamp pair has no gain")
+    return [float(value) for value in params], float(np.max(np.abs(error)))
+
+
+def fit_stage(first, out):
+    """Fit the second stage's tanh transfer from the first stage's output; return it and the worst error in V."""
+    if len(first) < 6 or np.ptp(first) <= 0:
+        raise BenchError("too few second-stage points to fit")
+    limit = float(np.max(np.abs(out)))
+
+    # Start from the slope of the two points either side of the output's zero crossing
+    order = np.argsort(first)
+    first, out = first[order], out[order]
+    crossings = np.nonzero(np.diff(np.sign(out)) > 0)[0]
+    if len(crossings) == 0 or limit <= 0:
+        raise BenchError("the second stage never crosses zero")
+    below = crossings[0]
+    slope = (out[below + 1] - out[below]) / (first[below + 1] - first[below])
+    offset = -(first[below] - out[below] / slope)
+    params = np.array([slope, limit, offset])
+    params, error = refine(lambda trial: stage_model(trial, first), params, out, (0, 1))
     return [float(value) for value in params], float(np.max(np.abs(error)))
 
 
@@ -426,7 +455,8 @@ class Bench:
         }
 
         # Sample each step at the end of its dwell
-        names = ["time", "pair_a", "pair_b", "upper_out", "lower_out", "upper_cm", "lower_cm"]
+        names = ["time", "pair_a", "pair_b", "upper_out", "lower_out", "upper_cm", "lower_cm",
+                 "upper_first", "lower_first"]
         table = read_table(os.path.join(folder, "preamp.txt"), names)
         ends = 1e-9 * (PAIR_DWELL_NS * np.arange(1, 2 * len(steps) + 1) - 1.0)
         if ends[-1] > table["time"][-1]:
@@ -434,11 +464,16 @@ class Bench:
         sample = {name: np.interp(ends, table["time"], table[name]) for name in names[1:]}
         for side, sign in (("upper", 1.0), ("lower", -1.0)):
             (gain_a, limit_a, gain_b, limit_b, offset), worst = fit_pairs(
-                sign * sample["pair_a"], sample["pair_b"], sample[f"{side}_out"])
+                sign * sample["pair_a"], sample["pair_b"], sample[f"{side}_first"])
+            (gain_2, limit_2, offset_2), worst_2 = fit_stage(sample[f"{side}_first"],
+                                                             sample[f"{side}_out"])
             figures.update({
                 f"{side}_gain_a": gain_a, f"{side}_limit_a_v": limit_a,
                 f"{side}_gain_b": gain_b, f"{side}_limit_b_v": limit_b,
                 f"{side}_offset_mv": 1000 * offset, f"{side}_fit_mv": 1000 * worst / gain_a,
+                f"{side}_gain_2": gain_2, f"{side}_limit_2_v": limit_2,
+                f"{side}_offset_2_mv": 1000 * offset_2,
+                f"{side}_fit_2_mv": 1000 * worst_2 / (gain_a * gain_2),
             })
         balance = np.argmin(np.abs(sample["pair_a"]) + np.abs(sample["pair_b"]))
         figures["upper_cm_v"] = float(sample["upper_cm"][balance])
@@ -506,11 +541,17 @@ def model_parameters(found):
         "UPPER_GAIN_B": found["upper_gain_b"],
         "UPPER_LIMIT_B_V": found["upper_limit_b_v"],
         "UPPER_OFFSET_V": found["upper_offset_mv"] / 1000,
+        "UPPER_GAIN_2": found["upper_gain_2"],
+        "UPPER_LIMIT_2_V": found["upper_limit_2_v"],
+        "UPPER_OFFSET_2_V": found["upper_offset_2_mv"] / 1000,
         "LOWER_GAIN_A": found["lower_gain_a"],
         "LOWER_LIMIT_A_V": found["lower_limit_a_v"],
         "LOWER_GAIN_B": found["lower_gain_b"],
         "LOWER_LIMIT_B_V": found["lower_limit_b_v"],
         "LOWER_OFFSET_V": found["lower_offset_mv"] / 1000,
+        "LOWER_GAIN_2": found["lower_gain_2"],
+        "LOWER_LIMIT_2_V": found["lower_limit_2_v"],
+        "LOWER_OFFSET_2_V": found["lower_offset_2_mv"] / 1000,
         "UPPER_LATCH_OFFSET_V": found["upper_latch_offset_mv"] / 1000,
         "LOWER_LATCH_OFFSET_V": found["lower_latch_offset_mv"] / 1000,
         "DECISION_NS": found["decision_ns"],

@@ -124,6 +124,21 @@ def test_fit_pairs_known_answer():
         model_bench.fit_pairs(-input_a, input_b, out)
 
 
+# Recover a second stage on the first stage's coarse steps, and refuse one that never crosses
+def test_fit_stage_known_answer():
+    print("model tests: second-stage fit")
+    first = np.arange(-0.96, 0.9601, 0.04) + 0.013
+    truth = [6.2, 0.34, -0.0021]
+    out = model_bench.stage_model(truth, first)
+    params, worst = model_bench.fit_stage(first[::-1], out[::-1])
+    assert params == pytest.approx(truth, rel=1e-3, abs=1e-6)
+    assert worst < 1e-6
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fit_stage(first, np.abs(out) + 0.01)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fit_stage(first[:4], out[:4])
+
+
 # Pick the worst gap of four, wherever it stands, and in mV
 @pytest.mark.parametrize("worst", ["upper10", "lower40"])
 def test_threshold_gap_worst_of_four(worst):

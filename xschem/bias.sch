@@ -526,24 +526,3 @@ C {devices/lab_pin.sym} 2440 -280 0 0 {name=l107 sig_type=std_logic lab=DELAY_B}
 C {devices/lab_pin.sym} 2480 -310 0 1 {name=l108 sig_type=std_logic lab=READY}
 C {devices/lab_pin.sym} 2480 -250 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2480 -280 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 300 0 0 0 0.25 0.25 {}
-C {devices/parax_cap.sym} 360 80 0 0 {name=C2 gnd=VSS value=20f m=1}
-C {devices/lab_pin.sym} 360 70 0 0 {name=l111 sig_type=std_logic lab=NGATE}
-C {devices/parax_cap.sym} 480 80 0 0 {name=C3 gnd=VSS value=50f m=1}
-C {devices/lab_pin.sym} 480 70 0 0 {name=l112 sig_type=std_logic lab=PGATE}
-C {devices/parax_cap.sym} 600 80 0 0 {name=C4 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 600 70 0 0 {name=l113 sig_type=std_logic lab=RTOP}
-C {devices/parax_cap.sym} 720 80 0 0 {name=C5 gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 720 70 0 0 {name=l114 sig_type=std_logic lab=KICK}
-C {devices/parax_cap.sym} 840 80 0 0 {name=C6 gnd=VSS value=4f m=1}
-C {devices/lab_pin.sym} 840 70 0 0 {name=l115 sig_type=std_logic lab=SENSE}
-C {devices/parax_cap.sym} 960 80 0 0 {name=C7 gnd=VSS value=4f m=1}
-C {devices/lab_pin.sym} 960 70 0 0 {name=l116 sig_type=std_logic lab=SENSE_RTOP}
-C {devices/parax_cap.sym} 1080 80 0 0 {name=C8 gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 1080 70 0 0 {name=l117 sig_type=std_logic lab=LOW_HEADROOM}
-C {devices/parax_cap.sym} 1200 80 0 0 {name=C9 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 1200 70 0 0 {name=l118 sig_type=std_logic lab=DELAY}
-C {devices/parax_cap.sym} 1320 80 0 0 {name=C10 gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 1320 70 0 0 {name=l119 sig_type=std_logic lab=NOT_GOOD}
-C {devices/parax_cap.sym} 1440 80 0 0 {name=C11 gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 1440 70 0 0 {name=l120 sig_type=std_logic lab=RAMP}

@@ -211,12 +211,3 @@ mult=1}
 C {devices/lab_pin.sym} 1800 -290 0 0 {name=l48 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 1800 -230 0 0 {name=l49 sig_type=std_logic lab=VDET}
 C {devices/lab_pin.sym} 1780 -260 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 40 100 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 100 180 0 0 {name=C4 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 100 170 0 0 {name=l51 sig_type=std_logic lab=GATE}
-C {devices/parax_cap.sym} 200 180 0 0 {name=C5 gnd=VSS value=15f m=1}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l52 sig_type=std_logic lab=HOLD}
-C {devices/parax_cap.sym} 300 180 0 0 {name=C6 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 300 170 0 0 {name=l53 sig_type=std_logic lab=MID}
-C {devices/parax_cap.sym} 400 180 0 0 {name=C7 gnd=VSS value=20f m=1}
-C {devices/lab_pin.sym} 400 170 0 0 {name=l54 sig_type=std_logic lab=VDET}

@@ -20,7 +20,7 @@ xbias vdd 0 ib_det ib_upper ib_lower ready bias
 XMdet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Detector output through a copy of its low-pass, band input from its own source
-* Each input steps from vref_set - 120 mV to vref_set + 120 mV in 5 mV steps of 40 ns, pair A
+* Each input steps from vref_set - 120 mV to vref_set + 120 mV in 5 mV steps of 80 ns, pair A
 * first and pair B after it. A transient stands in for .dc, where the bias's start-up nodes
 * take about a hundred iterations a point.
 Vdet det_src 0 pwl(@PAIR_A_STEPS@)
@@ -58,6 +58,7 @@ echo "wide_tap_v = $wide_tap" >> ladder.txt
 
 * Step each pair through its inputs with the other balanced
 save v(vdet) v(vref) v(vband) v(hi_p) v(hi_n) v(lo_p) v(lo_n)
++ v(xpre_hi.first_p) v(xpre_hi.first_n) v(xpre_lo.first_p) v(xpre_lo.first_n)
 tran 1n @STOP_TIME@ 0 2n
 let pair_a = v(vdet) - v(vref)
 let pair_b = v(vref) - v(vband)
@@ -65,6 +66,8 @@ let upper_out = v(hi_p) - v(hi_n)
 let upper_cm = (v(hi_p) + v(hi_n))/2
 let lower_out = v(lo_p) - v(lo_n)
 let lower_cm = (v(lo_p) + v(lo_n))/2
-wrdata preamp.txt pair_a pair_b upper_out lower_out upper_cm lower_cm
+let upper_first = v(xpre_hi.first_p) - v(xpre_hi.first_n)
+let lower_first = v(xpre_lo.first_p) - v(xpre_lo.first_n)
+wrdata preamp.txt pair_a pair_b upper_out lower_out upper_cm lower_cm upper_first lower_first
 .endc
 .end

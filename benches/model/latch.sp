@@ -16,17 +16,17 @@ Vdd vdd 0 {vdd}
 Vclk clk_in 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* Inputs through the preamp load, four res_high_po units a side, set once a cycle by the search
+* Inputs through the preamp's second stage, a 69 kohm Thevenin source with its 100 fF caps, set once a cycle by the search
 Vinp inp_source 0 {cm_upper}
 Vinn inn_source 0 {cm_upper}
-XRinp1 inp_source inp_1 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinp2 inp_1 inp_2 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinp3 inp_2 inp_3 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinp4 inp_3 inp 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinn1 inn_source inn_1 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinn2 inn_1 inn_2 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinn3 inn_2 inn_3 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinn4 inn_3 inn 0 sky130_fd_pr__res_high_po_1p41 l=43.5
+XRinp1 inp_source inp_1 0 sky130_fd_pr__res_high_po_0p69 l=48
+XRinp2 inp_1 inp_2 0 sky130_fd_pr__res_high_po_0p69 l=48
+XRinp3 inp_2 inp 0 sky130_fd_pr__res_high_po_0p69 l=48
+XRinn1 inn_source inn_1 0 sky130_fd_pr__res_high_po_0p69 l=48
+XRinn2 inn_1 inn_2 0 sky130_fd_pr__res_high_po_0p69 l=48
+XRinn3 inn_2 inn 0 sky130_fd_pr__res_high_po_0p69 l=48
+XCinp inp 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+XCinn inn 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 
 * Force fine steps through each decision
 Vbreak breakpoints 0 pwl(0 0 {49.8n + 0*brkstep} 0 {49.8n + 1*brkstep} 0 {49.8n + 2*brkstep} 0
