@@ -53,7 +53,8 @@ sim: netlist $(COSIM)
 
 # Run the whole sign-off of every configuration
 signoff: netlist layout $(COSIM)
-	for config in signoff/channel.toml signoff/preamp.toml signoff/latch.toml signoff/ladder.toml; do \
+	for config in signoff/channel.toml signoff/preamp.toml signoff/latch.toml signoff/ladder.toml \
+	  signoff/detector.toml signoff/bias.toml; do \
 	  signoff run $$config || exit 1; \
 	done
 
@@ -158,7 +159,7 @@ loop-records-ramp-corners: netlist layout $(COSIM)
 RUN ?= from the last signoff run in build/signoff
 datasheet:
 	python3 scripts/datasheet_table.py "$(RUN)" signoff/channel.toml signoff/preamp.toml signoff/latch.toml \
-	  signoff/ladder.toml --out doc/performance.rst
+	  signoff/ladder.toml signoff/detector.toml signoff/bias.toml --out doc/performance.rst
 
 # Draw the datasheet's curves from the last whole sign-off, and the layout pictures
 RUNS ?= build/signoff/channel/spec

@@ -4,7 +4,7 @@
 
 .param cm=1.0
 .param vdiff=7m
-* 7 mV at the latch is 1 mV at vdet behind the preamp's least gain, 7.4 at slow
+* 7 mV at the latch is well under 1 mV at vdet behind both preamp stages
 .csparam vdd={vdd}
 
 * supplies
@@ -15,18 +15,18 @@ Vdd vdd 0 {vdd}
 Vclock clock_in 0 PULSE({vdd} 0 20n 200p 200p 49.8n 100n)
 xdrive clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* inputs through the preamp load, four res_high_po units a side
+* inputs through the preamp's output: its divider loads as a 69 kohm Thevenin source and its 100 fF caps
 * The sign flips 10 ns after each falling edge, clear of the kickback of both edges.
 Vinp inp_source 0 PULSE({cm+vdiff/2} {cm-vdiff/2} 80n 1n 1n 99n 200n)
 Vinn inn_source 0 PULSE({cm-vdiff/2} {cm+vdiff/2} 80n 1n 1n 99n 200n)
-XRinp1 inp_source inp_1 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinp2 inp_1 inp_2 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinp3 inp_2 inp_3 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinp4 inp_3 inp 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinn1 inn_source inn_1 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinn2 inn_1 inn_2 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinn3 inn_2 inn_3 0 sky130_fd_pr__res_high_po_1p41 l=43.5
-XRinn4 inn_3 inn 0 sky130_fd_pr__res_high_po_1p41 l=43.5
+XRinp1 inp_source inp_1 0 sky130_fd_pr__res_high_po_0p69 l=48
+XRinp2 inp_1 inp_2 0 sky130_fd_pr__res_high_po_0p69 l=48
+XRinp3 inp_2 inp 0 sky130_fd_pr__res_high_po_0p69 l=48
+XRinn1 inn_source inn_1 0 sky130_fd_pr__res_high_po_0p69 l=48
+XRinn2 inn_1 inn_2 0 sky130_fd_pr__res_high_po_0p69 l=48
+XRinn3 inn_2 inn 0 sky130_fd_pr__res_high_po_0p69 l=48
+XCinp inp 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+XCinn inn 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 
 * latch and its load
 xdut vdd_latch 0 clk inp inn q latch
@@ -34,7 +34,7 @@ xload q 0 0 vdd vdd q_load sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-save clk q
+save clk q v(inp) v(inn) v(xdut.drain_p) v(xdut.drain_n) v(xdut.latch_p) v(xdut.latch_n) v(xdut.tail) v(xdut.eval) v(xdut.clkb)
 echo "latch_decision: transient over three decisions, +7 mV, -7 mV, +7 mV"
 tran 10p 275n 0 20p
 echo "latch_decision: measuring"
@@ -86,10 +86,38 @@ while k le cycles
   let k = k + 1
 end
 
+* find how far any latch node goes beyond either rail after the first cycle
+let rail_from = -1
+meas tran rail_from when v(clk)=$&half rise=2
+let beyond = -1
+if rail_from gt 0
+  let beyond = 0
+  foreach node inp inn xdut.drain_p xdut.drain_n xdut.latch_p xdut.latch_n xdut.tail xdut.eval xdut.clkb
+    let high = -100
+    let low = 100
+    meas tran high max v($node) from=$&rail_from to=275n
+    meas tran low min v($node) from=$&rail_from to=275n
+    if high lt -50 or low gt 50
+      let beyond = -1
+      break
+    end
+    if high - vdd gt beyond
+      let beyond = high - vdd
+    end
+    if 0 - low gt beyond
+      let beyond = 0 - low
+    end
+  end
+end
+
 * report
 if valid
   let decision_ns = decision_worst * 1e9
   print decision_ns
+end
+if beyond ge 0
+  let beyond_rails_v = beyond
+  print beyond_rails_v
 end
 .endc
 .end

@@ -67,6 +67,46 @@ Gain below its budget
    The drop across the loads is set by the headroom at 1.62 V and 85 C, so
    the gain stays near 8. Open, as ``preamp:spec:gain``.
 
+Latch kick through the soft gates
+   At tt, with the preamp, latch and ladder extracted, each rising clock edge
+   pulled both preamp outputs down by 0.20 to 0.28 V and each falling edge
+   pushed them up by 0.30 to 0.37 V. Through the pair-A and pair-B gate
+   capacitance that moved ``vdet`` by -17.7 and +22.6 mV and ``vband`` by
+   -16.6 and +21.1 mV, and 12.5 ns after the edge they were still 0.6 to
+   2.1 mV off. ``vref`` moved by -12 and +8 mV but recovered within a
+   nanosecond through its 100 Ω source. The charge comes from the latch's
+   input devices: at the rising edge the tail falls from about 0.75 V and
+   the devices draw their channel charge from the gates, and in precharge
+   the drains and the tail rise again and push it back. The first stage's
+   44 kΩ loads could not hold the outputs against it. These changes were
+   tried on the extracted first stage, with a second stage written in SPICE,
+   in a copy of ``channel`` at tt (and at five corners where noted):
+
+   1. A second nfet_01v8_lvt pair (8/3 µm) into 89 kΩ to VDD at 18 µA.
+      ``vdet`` moved -1.3 and +2.0 mV, but the stage steered fully into
+      one side, whose drain fell to 0.43 V and left the device in triode,
+      so the kick reached the first stage through its channel (21 to 46 mV).
+   2. The same at 9 µA with pairs of 4 µm. ``vdet`` moved at most 0.6 mV,
+      but the high output sat at 1.72 V, and the latch pumped it to 2.73 V
+      at the falling edge: with little capacitance behind a high resistance,
+      the latch input follows its own tail up through the gate-source
+      capacitance.
+   3. Diode-connected PMOS loads. The side whose device is off floated up
+      and was pumped to 2.46 V, where the drain junction clamped it, and the
+      common mode sat at 0.24 to 0.65 V.
+   4. Resistors to VDD with 150 to 300 fF on each output. ``vdet`` moved at
+      most 0.5 mV, but the high output still reached 2.07 to 2.29 V.
+   5. Divider loads (92.5 kΩ to VDD over 278 kΩ to VSS, a 1.35 V source of
+      69 kΩ) at 9 µA, with 100 fF on each output and 200 fF on the second
+      tail. The outputs stay within 0.35 V of about 1.0 V, so no node floats
+      high and no device leaves saturation, and the kick at ``vdet`` fell to
+      0.75 mV at fast and fast_cold with 0.1 mV left after 12.5 ns. Built.
+
+   The second stage lifts the gain from ``vdet`` to the latch from about 8
+   to about 46 and divides the latch's offset and noise by it. It costs
+   36 µA in both preamps, so the power at tt is 0.36 mW against the plan's
+   0.3 mW budget (the 0.8 mW row is met).
+
 Output common mode low with the real bias
    The bias sets 4.6 µA rather than 4 µA at tt, so the 94 kΩ loads dropped
    0.9 V. The loads were cut to match the tail current the bias sets.
@@ -142,6 +182,19 @@ Offset from the drawn latch
    0.017 fF. The clock buffer is not yet mirror-symmetric, and 1 mV at the
    latch is 0.13 mV at ``vdet``. The latch's own row is set at 7 mV, which
    is 1 mV at ``vdet`` behind the least preamp gain.
+
+Nodes beyond the rails
+   The latch's integrating nodes rise above the supply at each rising edge,
+   by 0.45 V at fast behind the first-stage loads. Behind the second stage
+   it is 0.23 to 0.31 V over the five corners (``latch_decision``,
+   ``beyond_rails_v``, worst at fast on ``drain_p``), against 0.2 V. The
+   waveform at fast shows ``latch_p`` and ``latch_n`` lifted by the
+   ``eval`` edge (1.19 fF of extracted coupling each) and the drains
+   following through the cross-coupled NMOS. Two changes were tried on the
+   extracted latch at fast: half the width in the ``eval`` driver (0.285 V,
+   and a slower edge), and 1 to 2 fF from ``clkb`` to each latch node to
+   cancel the ``eval`` charge (0.289 and 0.297 V). Neither reaches 0.2 V, so
+   the figure stays open in the pending list.
 
 Ladder
 ------
@@ -361,6 +414,18 @@ Kickback that the blocks alone do not show
    tap: 1.33 mV at fast_cold against the 1.5 mV limit, and under 1.1 mV
    elsewhere. A kickback term measured on blocks would close it. It is not
    modelled yet.
+
+Second stage in the model
+   With the second stage in the preamp, a pair's transfer read at the
+   preamp output is the product of two compressions, and the sum of two such
+   tanh curves cannot hold a ±40 mV threshold. The model bench now fits the
+   pairs on the first stage's outputs (``first_p``, ``first_n``) and the
+   second stage on its own, from the same staircase. At 40 ns a step the
+   second stage had not settled, so the two sweeps, which pass zero in
+   opposite directions, disagreed by 20 mV at the crossing and the fit put
+   a 4 mV offset on a symmetric stage. At 80 ns a step the offset is
+   0.15 mV and the model agrees with the transistors within 0.12 mV at tt
+   (schematic second stage).
 
 Bracket of the model's transistor search
    The ``model`` bench searches each transistor threshold within ±5 mV of

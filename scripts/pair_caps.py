@@ -6,7 +6,7 @@ import re
 import sys
 
 PAIRS = {
-    "preamp": [("outp", "outn")],
+    "preamp": [("outp", "outn"), ("first_p", "first_n")],
     "latch": [("inp", "inn"), ("drain_p", "drain_n"), ("latch_p", "latch_n")],
 }
 CLOCKS = {"clk", "clkb", "eval"}

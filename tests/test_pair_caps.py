@@ -54,6 +54,19 @@ def test_imbalance_signs():
     assert figures["drain_clock_imbalance_ff"] == pytest.approx(-1.5)
 
 
+# Report both stages' outputs of the preamp, the MIM caps left out
+def test_preamp_pairs():
+    code, figures = run("preamp", "preamp.spice")
+    assert code == 0
+    assert figures["outp_ff"] == pytest.approx(12.02)
+    assert figures["outn_ff"] == pytest.approx(11.93)
+    assert figures["first_p_ff"] == pytest.approx(17.30)
+    assert figures["first_n_ff"] == pytest.approx(17.34)
+    assert figures["out_imbalance_ff"] == pytest.approx(0.09)
+    assert figures["first_imbalance_ff"] == pytest.approx(-0.04)
+    assert figures["first_clock_imbalance_ff"] == pytest.approx(0.0)
+
+
 # Fail on an unreadable value, a missing net, a missing cell or file
 @pytest.mark.parametrize("cell, name", [("latch", "garbled.spice"),
                                         ("latch", "missing_net.spice"),
