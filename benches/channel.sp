@@ -46,12 +46,12 @@ xload_ready ready 0 0 vdd_bench vdd_bench ready_load sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-save v(xchannel.vdet) v(vref) v(up) v(down) v(ready) i(Vdd) v(vdd)
+save v(xchannel.vdet) v(xchannel.vband) v(vref) v(clk) v(up) v(down) v(ready) i(Vdd) v(vdd)
 
 * Find the detector level at 200 mV peak in this corner
 alterparam calibrate=1
 reset
-tran 0.1n 300n 0 50p
+tran 0.1n 455n 0 50p
 let level = -1
 meas tran level avg v(xchannel.vdet) from=250n to=300n
 if level lt 0
@@ -60,6 +60,72 @@ if level lt 0
 end
 set level = "$&level"
 echo "level_v = $level"
+
+* Measure the clock kick on both soft gates at the fourth rising edge and the falling edge after it
+* Each value is averaged over one IF period, so the carrier ripple drops out of the residue. The
+* detector is still drifting slowly from its operating point, so the residue is read against the
+* line through the settled values before the edge and before the next one.
+let edge_half = mean(v(vdd))/2
+let t_rise = -1
+let t_fall = -1
+let t_next = -1
+meas tran t_rise when v(clk)=$&edge_half rise=4
+meas tran t_fall when v(clk)=$&edge_half fall=4
+meas tran t_next when v(clk)=$&edge_half rise=5
+if t_rise lt 300n or t_fall lt t_rise or t_next lt t_fall
+  echo "channel: clock edges for the kick not found"
+  quit 1
+end
+let kick_peak = -1
+let kick_residue = -1
+foreach node xchannel.vdet xchannel.vband
+  foreach edge 1 2
+    if $edge eq 1
+      let t_edge = t_rise
+      let t_end = t_fall
+    else
+      let t_edge = t_fall
+      let t_end = t_next
+    end
+    let before_from = t_edge - 2.5n
+    let before_to = t_edge - 0.5n
+    let peak_from = t_edge - 0.5n
+    let peak_to = t_edge + 12.5n
+    let later_from = t_edge + 11.5n
+    let later_to = t_edge + 13.5n
+    let settled_from = t_end - 2.5n
+    let settled_to = t_end - 0.5n
+    let base = -100
+    let top = -100
+    let bottom = -100
+    let later = -100
+    let settled = -100
+    meas tran base avg v($node) from=$&before_from to=$&before_to
+    meas tran top max v($node) from=$&peak_from to=$&peak_to
+    meas tran bottom min v($node) from=$&peak_from to=$&peak_to
+    meas tran later avg v($node) from=$&later_from to=$&later_to
+    meas tran settled avg v($node) from=$&settled_from to=$&settled_to
+    if base lt -50 or top lt -50 or bottom lt -50 or later lt -50 or settled lt -50
+      echo "channel: kick on $node at edge $edge not measured"
+      quit 1
+    end
+    let peak = top - base
+    if base - bottom gt peak
+      let peak = base - bottom
+    end
+    if peak gt kick_peak
+      let kick_peak = peak
+    end
+    let drift_line = base + (settled - base)*(later_from - before_from)/(settled_from - before_from)
+    if abs(later - drift_line) gt kick_residue
+      let kick_residue = abs(later - drift_line)
+    end
+  end
+end
+let kick_peak_mv = 1000*kick_peak
+let kick_residue_mv = 1000*kick_residue
+echo "kick_peak_mv = $&kick_peak_mv"
+echo "kick_residue_mv = $&kick_residue_mv"
 
 * Run the seven cases with the reference at that level
 alterparam calibrate=0

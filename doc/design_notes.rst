@@ -100,12 +100,20 @@ Latch kick through the soft gates
       69 kΩ) at 9 µA, with 100 fF on each output and 200 fF on the second
       tail. The outputs stay within 0.35 V of about 1.0 V, so no node floats
       high and no device leaves saturation, and the kick at ``vdet`` fell to
-      0.75 mV at fast and fast_cold with 0.1 mV left after 12.5 ns. Built.
+      0.75 mV at fast and fast_cold. With all five blocks extracted,
+      ``decide`` then got one decision wrong at slow and two at slow_hot:
+      after a reversal from -1.5 to +1.5 band edges the second stage's
+      outputs still crossed at the next decision, 47 ns later, because 9 µA
+      slewed 200 fF of output and the 69 kΩ loads recovered with about
+      15 ns.
+   6. The same at twice the current into half the loads (46 kΩ over 139 kΩ,
+      35 kΩ Thevenin, 18 µA). Built. The kick at ``vdet`` is unchanged, and
+      the reversal settles before the next decision.
 
    The second stage lifts the gain from ``vdet`` to the latch from about 8
-   to about 46 and divides the latch's offset and noise by it. It costs
-   36 µA in both preamps, so the power at tt is 0.36 mW against the plan's
-   0.3 mW budget (the 0.8 mW row is met).
+   to about 40 and divides the latch's offset and noise by it. It costs
+   72 µA in both preamps, so the power at tt is about 0.4 mW against the
+   plan's 0.3 mW budget (the 0.8 mW row is met).
 
 Output common mode low with the real bias
    The bias sets 4.6 µA rather than 4 µA at tt, so the 94 kΩ loads dropped
@@ -287,6 +295,15 @@ Latch noise from constants
    a decade lower, where the density is flat from 1 MHz to 300 MHz. The
    share is 0.84 mV at the latch input at slow, 0.14 mV at ``vdet``, against
    a budget of 0.1 mV for that part. The total stays at 0.227 mV.
+
+Kick residue read against a drifting detector
+   ``channel`` reads the kick in its calibration run, 350 to 450 ns after
+   the start, where the detector is still settling from its operating point
+   towards its 3 µs gate corner. With both latches removed, a copy of the
+   run at fast still read 0.44 mV 12.5 ns after each edge, all of it drift.
+   The residue is now read against the straight line through the settled
+   values before the edge and before the next one, and the known-answer
+   test adds a drift of 10 mV/µs that must not reach it.
 
 Switching bench that tested the preamp instead
    The first ``switching`` bench stepped ``vdet`` by 75 mV at the same edge

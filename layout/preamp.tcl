@@ -76,8 +76,7 @@ device preamp_tail_unit sky130_fd_pr__nfet_01v8 w 16 l 4 nf 1 guard 0 full_metal
 device preamp_bias_unit sky130_fd_pr__nfet_01v8 w 4 l 4 nf 1 guard 0 full_metal 1 botc 0
 device preamp_loads sky130_fd_pr__res_high_po_1p41 l 43.5 nx 10 guard 1 full_metal 1
 device preamp_second_unit sky130_fd_pr__nfet_01v8_lvt w 4 l 2 nf 1 guard 0 full_metal 1 botc 0
-device preamp_second_tail sky130_fd_pr__nfet_01v8 w 8 l 4 nf 1 guard 0 full_metal 1 botc 0
-device preamp_divider sky130_fd_pr__res_high_po_0p69 l 48 nx 34 guard 1 full_metal 1
+device preamp_divider sky130_fd_pr__res_high_po_0p69 l 48 nx 18 guard 1 full_metal 1
 device preamp_output_cap sky130_fd_pr__cap_mim_m3_1 w 7 l 7
 device preamp_tail_cap sky130_fd_pr__cap_mim_m3_1 w 10 l 10
 
@@ -190,11 +189,11 @@ foreach riser [list [expr {2.5 * $pitch}] [expr {7.5 * $pitch}]] drain [list [ex
     via2 $drain $drain_y
 }
 
-# Place MT2 beyond the right dummy, its gate level with the IBIAS bar
+# Place MT2 beyond the right dummy, a tail unit like MTA and MTB
 set mt2_x [expr {$center + 3 * $mirror_pitch}]
-set mt2_y [expr {$pad_low - 4.005}]
-place preamp_second_tail $mt2_x $mt2_y
-vertical m1 [expr {$mt2_x + $stripe_tail}] $bottom_tap [expr {$mt2_y - 4.0}] 0.23
+set mt2_y $tail_y
+place preamp_tail_unit $mt2_x $mt2_y
+vertical m1 [expr {$mt2_x + $stripe_tail}] $bottom_tap [expr {$mt2_y - 8.0}] 0.23
 
 # Bridge the IBIAS bar to MT2 on metal2, over the dummy's tie
 # The bridge is mirrored on the left, so both pairs' drains see the same IBIAS metal.
@@ -371,22 +370,21 @@ vertical m1 $center [expr {$load_ring_top - 0.12}] [expr {$second_y - $second_ta
 set divider_gap 1.35
 
 # Place the divider above the second stage, strips lying across the cell
-# Units 1 to 32 repeat P N N P N P P N, so units u and 33 - u hold opposite
-# sides and turning the array half a circle swaps P and N. P runs VDD, 23, 22,
-# 20, 17, then OUTP, 15, 14, 12, 9, 7, 6, 4, 1, 25, 28, 30, 31, VSS, and N is
-# its turned image, so OUTP leaves unit 17 on the right and OUTN unit 16 on
-# the left.
+# Units 1 to 16 repeat P N N P N P P N, so units u and 17 - u hold opposite
+# sides and turning the array half a circle swaps P and N. P runs VDD, 12, 9,
+# then OUTP, 7, 6, 4, 1, 14, 15, VSS, and N is its turned image, so OUTP
+# leaves unit 9 on the right and OUTN unit 8 on the left.
 set divider_pitch 1.17
-set divider_half 20.48
+set divider_half 11.12
 set divider_y [expr {$second_y + $second_tap + $divider_gap + $divider_half}]
 place preamp_divider $center $divider_y 90
 proc strip_y {u} {
-    return [expr {$::divider_y + ($u - 16.5) * $::divider_pitch}]
+    return [expr {$::divider_y + ($u - 8.5) * $::divider_pitch}]
 }
 set divider_inner 23.945
 set divider_outer 26.05
 set divider_ring 26.645
-set divider_ring_y 20.215
+set divider_ring_y 10.855
 set lane_a 24.2
 set lane_b 24.9
 set lane_c 25.6
@@ -394,17 +392,17 @@ set lane_c 25.6
 # Chain the units, each jumper beside its turned twin
 # Lane a holds P's two-strip jumpers, lane b P's three-strip ones and lane c
 # the long return, all on metal2 over the heads. N's are the turned images.
-set jumpers [list a 22 20  a 17 15  a 14 12  a 9 7  a 6 4  a 28 30  b 20 17  b 12 9  b 4 1  b 25 28  c 1 25]
+set jumpers [list a 9 7  a 6 4  b 12 9  b 4 1  c 1 14]
 foreach {lane from to} $jumpers {
     set x [expr {$center + ($lane eq "b" ? -1 : 1) * [set lane_$lane]}]
     jumper $x [strip_y $from] [strip_y $to]
-    jumper [expr {2 * $center - $x}] [strip_y [expr {33 - $from}]] [strip_y [expr {33 - $to}]]
+    jumper [expr {2 * $center - $x}] [strip_y [expr {17 - $from}]] [strip_y [expr {17 - $to}]]
 }
 
 # Strap neighbouring heads, P's on the left and N's on the right
-foreach low {22 14 6 30} {
+foreach low {6 14} {
     foreach side {-1 1} {
-        set j [expr {$side < 0 ? $low : 32 - $low}]
+        set j [expr {$side < 0 ? $low : 16 - $low}]
         set x1 [expr {$center + $side * $divider_inner}]
         set x2 [expr {$center + $side * $divider_outer}]
         rect m1 [expr {min($x1, $x2)}] [expr {[strip_y $j] - 0.295}] [expr {max($x1, $x2)}] [expr {[strip_y [expr {$j + 1}]] + 0.295}]
@@ -412,14 +410,14 @@ foreach low {22 14 6 30} {
 }
 
 # Tie the string ends and both heads of the dummy strips to the guard ring
-foreach {j side} {31 1 2 -1} {
+foreach {j side} {15 1 2 -1} {
     set x [expr {$center + $side * $divider_ring}]
     rect m1 [expr {min($x, $center + $side * 25.8)}] [expr {[strip_y $j] - 0.295}] \
         [expr {max($x, $center + $side * 25.8)}] [expr {[strip_y $j] + 0.295}]
     rect m1 [expr {$x - 0.12}] [expr {[strip_y $j] - 0.295}] [expr {$x + 0.12}] [expr {[strip_y $j] + 0.295}]
     ring_contact $x [strip_y $j]
 }
-foreach {j edge} {0 -1 33 1} {
+foreach {j edge} {0 -1 17 1} {
     set ring_y [expr {$divider_y + $edge * $divider_ring_y}]
     set head_y [expr {[strip_y $j] - $edge * 0.295}]
     foreach side {-1 1} {
@@ -435,10 +433,10 @@ vertical m1 $center [expr {$second_y + $second_tap}] [expr {$divider_ring_bottom
 
 # Run VDD up both outer sides to P's first unit on the right and N's on the left
 # Both lines pass the first-stage risers over the same length.
-foreach side {1 -1} j {23 10} {
+foreach side {1 -1} j {12 5} {
     set line [expr {$center + $side * $vdd_line}]
     set x [expr {$center + $side * $lane_a}]
-    vertical m2 $line [expr {$vdd_y - 0.2}] [expr {[strip_y 23] + 0.2}]
+    vertical m2 $line [expr {$vdd_y - 0.2}] [expr {[strip_y 12] + 0.2}]
     via2 $line [strip_y $j]
     horizontal m3 [expr {min($line, $x) - 0.2}] [expr {max($line, $x) + 0.2}] [strip_y $j]
     via1 $x [strip_y $j]
@@ -454,7 +452,7 @@ place preamp_output_cap $outp_x $divider_y 180
 # Take each output up to its cap on metal4 and on to its divider tap
 # The risers start below the gate tracks, so each crosses the other side's
 # gate track once.
-foreach x [list $outn_x $outp_x] y [list $outn_y $outp_y] j {16 17} side {-1 1} {
+foreach x [list $outn_x $outp_x] y [list $outn_y $outp_y] j {8 9} side {-1 1} {
     via2 $x $y
     via3 $x $y
     vertical m4 $x [expr {$second_y - $riser_reach - 0.5}] $divider_y

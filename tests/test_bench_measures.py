@@ -27,7 +27,9 @@ def run_deck(tmp_path, bench, params, replace=None):
               "latch_slope": 2e9, "latch_tail": 0.3, "detector_base": 0.7,
               "detector_slope": 1, "rise_tau": 1e-9, "fall_tau": 1e-9, "detector_ripple": 0,
               "current_delay": 1e-9, "current_fraction": 0.9, "current_scale": 1,
-              "ready_delay": 2e-9, "ready_time": 0, "supply_load": 1e9, **params}
+              "ready_delay": 2e-9, "ready_time": 0, "supply_load": 1e9,
+              "kick_det": 0, "kick_band": 0, "kick_tau": 5e-9, "latch_over": 0,
+              "detector_drift": 0, **params}
     header = [
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
         ".temp 27",
@@ -157,6 +159,48 @@ def test_channel_known_figures(tmp_path):
 
     # The load resistor and the 4 uA of IB_UPPER, both from the channel supply
     assert figures["power_mw"] == pytest.approx(1e3 * 1.8 * (1.8 / 10e3 + 4e-6), rel=0.01)
+
+
+# Take the furthest excursion of any latch node past either rail, whichever node has it
+@pytest.mark.parametrize("latch_over, latch_tail, expected", [
+    (0, 0.3, 0.3), (0.45, 0.3, 0.45), (0.1, -0.5, 0.5)])
+def test_latch_beyond_rails(tmp_path, latch_over, latch_tail, expected):
+    code, figures = run_deck(tmp_path, "latch_decision",
+                             {"latch_over": latch_over, "latch_tail": latch_tail, "latch_slope": 1e3})
+    assert code == 0
+    assert figures["beyond_rails_v"] == pytest.approx(expected, abs=0.01)
+
+
+# Print no excursion when a latch node it reads is missing
+def test_latch_beyond_rails_missing_node(tmp_path):
+    missing = (re.compile(r"xdut\.latch_n xdut\.tail"), "xdut.latch_n xdut.absent xdut.tail")
+    code, figures = run_deck(tmp_path, "latch_decision", {"latch_slope": 1e3}, replace=missing)
+    assert "beyond_rails_v" not in figures
+
+
+# Read a known kick on either soft gate: its peak, and what is left of it 12.5 ns after the edge
+# A drift of 10 mV/us, 0.5 mV a half period, must not reach the residue.
+@pytest.mark.parametrize("kick_det, kick_band, drift", [(3e-3, 1e-3, 0), (1e-3, 3e-3, 0),
+                                                        (3e-3, 1e-3, 1e4)])
+def test_channel_kick_known_answer(tmp_path, kick_det, kick_band, drift):
+    code, figures = run_deck(tmp_path, "channel", {"kick_det": kick_det, "kick_band": kick_band,
+                                                   "detector_drift": drift})
+    assert code == 0
+    assert figures["kick_peak_mv"] == pytest.approx(3.0, abs=0.1)
+
+    # The residue is the kick averaged over 11.5 to 13.5 ns after the clock's own edge, which
+    # the bench's inverter puts a few tenths of a nanosecond after the stub's
+    residue = 3.0 * 5 / 2 * (math.exp(-11.5 / 5) - math.exp(-13.5 / 5))
+    assert figures["kick_residue_mv"] == pytest.approx(residue, abs=0.03)
+
+
+# Print no kick when the deck's clock never runs
+def test_channel_kick_without_clock(tmp_path):
+    stopped = (re.compile(r"^Vclk clk_in 0 pulse\(.*$", re.M), "Vclk clk_in 0 0")
+    code, figures = run_deck(tmp_path, "channel", {}, replace=stopped)
+    assert code != 0
+    assert "kick_peak_mv" not in figures
+    assert "kick_residue_mv" not in figures
 
 
 # Count the cases that a 150 mV preamp offset turns into up decisions

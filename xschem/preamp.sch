@@ -200,10 +200,10 @@ C {devices/lab_pin.sym} 1280 -540 0 0 {name=l44 sig_type=std_logic lab=FIRST_N}
 C {devices/lab_pin.sym} 1320 -570 0 1 {name=l45 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1320 -540 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -510 0 1 {name=l47 sig_type=std_logic lab=TAIL_2}
-T {tail: twice the diode, 9 uA, L = 4 like the first-stage tails} 1100 -420 0 0 0.2 0.2 {}
+T {tail: four times the diode, 18 uA, as the first-stage tails} 1100 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -340 0 0 {name=MT2
 L=4
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -219,38 +219,38 @@ C {devices/lab_pin.sym} 1120 -340 0 0 {name=l48 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1160 -370 0 1 {name=l49 sig_type=std_logic lab=TAIL_2}
 C {devices/lab_pin.sym} 1160 -340 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 -310 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {loads: 4 x 23 kohm to VDD over 12 x 23 kohm to VSS, a 1.35 V Thevenin source of 69 kohm. The latch inputs sit near 1.0 V at balance and within 0.35 V of it either way, and the kick always has a resistor to return through} 1500 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1560 -720 0 0 {name=RTP[0:3]
+T {loads: 2 x 23 kohm to VDD over 6 x 23 kohm to VSS, a 1.35 V Thevenin source of 35 kohm. The latch inputs sit near 1.0 V at balance and within 0.35 V of it either way, the kick always has a resistor to return through, and the stage recovers from a full swing within a quarter period at slow} 1500 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1560 -720 0 0 {name=RTP[0:1]
 L=48
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1560 -750 0 0 {name=l52 sig_type=std_logic lab=VDD,tp[1:3]}
-C {devices/lab_pin.sym} 1560 -690 0 0 {name=l53 sig_type=std_logic lab=tp[1:3],OUTP}
+C {devices/lab_pin.sym} 1560 -750 0 0 {name=l52 sig_type=std_logic lab=VDD,tp[1]}
+C {devices/lab_pin.sym} 1560 -690 0 0 {name=l53 sig_type=std_logic lab=tp[1],OUTP}
 C {devices/lab_pin.sym} 1540 -720 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1760 -720 0 0 {name=RTN[0:3]
+C {sky130_fd_pr/res_high_po_0p69.sym} 1760 -720 0 0 {name=RTN[0:1]
 L=48
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1760 -750 0 0 {name=l55 sig_type=std_logic lab=VDD,tn[1:3]}
-C {devices/lab_pin.sym} 1760 -690 0 0 {name=l56 sig_type=std_logic lab=tn[1:3],OUTN}
+C {devices/lab_pin.sym} 1760 -750 0 0 {name=l55 sig_type=std_logic lab=VDD,tn[1]}
+C {devices/lab_pin.sym} 1760 -690 0 0 {name=l56 sig_type=std_logic lab=tn[1],OUTN}
 C {devices/lab_pin.sym} 1740 -720 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1560 -560 0 0 {name=RBP[0:11]
+C {sky130_fd_pr/res_high_po_0p69.sym} 1560 -560 0 0 {name=RBP[0:5]
 L=48
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1560 -590 0 0 {name=l58 sig_type=std_logic lab=OUTP,bp[1:11]}
-C {devices/lab_pin.sym} 1560 -530 0 0 {name=l59 sig_type=std_logic lab=bp[1:11],VSS}
+C {devices/lab_pin.sym} 1560 -590 0 0 {name=l58 sig_type=std_logic lab=OUTP,bp[1:5]}
+C {devices/lab_pin.sym} 1560 -530 0 0 {name=l59 sig_type=std_logic lab=bp[1:5],VSS}
 C {devices/lab_pin.sym} 1540 -560 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1760 -560 0 0 {name=RBN[0:11]
+C {sky130_fd_pr/res_high_po_0p69.sym} 1760 -560 0 0 {name=RBN[0:5]
 L=48
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1760 -590 0 0 {name=l61 sig_type=std_logic lab=OUTN,bn[1:11]}
-C {devices/lab_pin.sym} 1760 -530 0 0 {name=l62 sig_type=std_logic lab=bn[1:11],VSS}
+C {devices/lab_pin.sym} 1760 -590 0 0 {name=l61 sig_type=std_logic lab=OUTN,bn[1:5]}
+C {devices/lab_pin.sym} 1760 -530 0 0 {name=l62 sig_type=std_logic lab=bn[1:5],VSS}
 C {devices/lab_pin.sym} 1740 -560 0 0 {name=l63 sig_type=std_logic lab=VSS}
 T {output caps: MIM 7 x 7 um, about 100 fF, take most of the latch kick charge} 1500 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -360 0 0 {name=COP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}

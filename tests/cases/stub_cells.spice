@@ -18,9 +18,11 @@ Rdet IB_DET VSS 100k
 Rlower IB_LOWER VSS 100k
 .ends
 
-* Ladder: an exact ratio, drawing no current from VREF, behind a lag of band_lag seconds
+* Ladder: an exact ratio, drawing no current from VREF, behind a lag of band_lag seconds, with
+* a kick of kick_band volts decaying over kick_tau at each edge of the benches' 10 MHz clock
 .subckt ladder VDD VSS VREF WIDE VBAND
 Bband BAND_EXACT VSS v = v(VREF)*(1 - (v(WIDE) > 0.9 ? 4 : 1)/90)
++ + {kick_band}*(time > 50.5n ? exp(-(time - 50.5n - 50n*floor((time - 50.5n)/50n))/{kick_tau}) : 0)
 Rlag BAND_EXACT VBAND {band_lag*1e12}
 Clag VBAND VSS 1p
 .ends
@@ -35,24 +37,31 @@ Bn OUTN VSS v = 1.0 - 4*((v(INA_P) - v(INA_N)) - (v(INB_P) - v(INB_N)) + {preamp
 * Latch: samples INP - INN against a known offset in the 3 ns after the rising clock edge
 .subckt latch VDD VSS CLK INP INN Q
 Bdecision DECISION VSS v = v(INP) - v(INN) > {latch_offset} ? v(VDD) : 0
-Rdelay CLK DELAYED 5k
-Cdelay DELAYED VSS 1p
+Rdelay CLK DELAYED 50k
+Cdelay DELAYED VSS 0.1p
 Bwindow WINDOW VSS v = (v(CLK) > 0.9) && (v(DELAYED) < 0.9) ? 1 : 0
 Bsample VSS HELD i = 2m*v(WINDOW)*(v(DECISION) - v(HELD))
 Chold HELD VSS 1p
 Bq Q VSS v = v(HELD)
 
 * Integrating node: 0.3 V above the supply at the edge, then falling at latch_slope volts a second
+* The other integrating node stands latch_over above the supply while the clock is high.
 Beval EVAL VSS v = v(CLK)
+Bclock_bar CLKB VSS v = v(VDD) - v(CLK)
 Btail TAIL VSS v = {latch_tail}
 Bramp VSS RAMP i = v(CLK) > 0.9 ? {latch_slope}*1p : 0
 Cramp RAMP VSS 1p
 Bdrain DRAIN_P VSS v = v(VDD) + 0.3 - v(RAMP)
+Bdrain_other DRAIN_N VSS v = v(VDD) + (v(CLK) > 0.9 ? {latch_over} : 0)
+Blatch_p LATCH_P VSS v = v(VDD)
+Blatch_n LATCH_N VSS v = v(VDD)
 .ends
 
 * Detector: detector_base plus detector_slope times the IF peak, rising with rise_tau and
 * falling with fall_tau, with a 1 GHz ripple of detector_ripple volts peak to peak. The peak
-* of a 500 MHz carrier is read from the carrier and a copy a quarter period late.
+* of a 500 MHz carrier is read from the carrier and a copy a quarter period late. A kick of
+* kick_det volts decays over kick_tau at each clock edge, as on the ladder, and the level drifts
+* by detector_drift volts a second.
 .subckt detector VDD VSS IF_IN IBIAS VDET
 Rbias IBIAS VSS 100k
 Rinput IF_IN VSS 1meg
@@ -64,6 +73,7 @@ Bpeak PEAK VSS v = sqrt(v(IF_IN)^2 + 4*v(QUARTER)^2 + 1e-12)
 Btarget TARGET VSS v = {detector_base} + {detector_slope}*v(PEAK)
 Bfollow VSS LEVEL i = 1p*(v(TARGET) - v(LEVEL))/(v(TARGET) > v(LEVEL) ? {rise_tau} : {fall_tau})
 Clevel LEVEL VSS 1p
-Bripple RIPPLED VSS v = v(LEVEL) + {detector_ripple}/2*sin(2*pi*1e9*time)
+Bripple RIPPLED VSS v = v(LEVEL) + {detector_ripple}/2*sin(2*pi*1e9*time) + {detector_drift}*time
++ + {kick_det}*(time > 50.5n ? exp(-(time - 50.5n - 50n*floor((time - 50.5n)/50n))/{kick_tau}) : 0)
 Routput RIPPLED VDET 1k
 .ends
