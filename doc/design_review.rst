@@ -7,7 +7,9 @@ it (normal operation, limits and mode changes, and the budgets), and the plan
 was changed for each finding below. No limit was eased. A second reading of
 the plan and the specification added cases 11 and 12. Cases 13 to 19 come
 from a review of the first circuit, run at the locked corners, at five
-crossings of the ranges and in cases that no bench made. The last column
+crossings of the ranges and in cases that no bench made. Cases 20 to 27 come
+from a review of the drawn core, its benches and the waveforms of the
+latch kick. The last column
 names the bench, make target or pending item that covers each finding in
 this project.
 
@@ -180,15 +182,13 @@ this project.
        edge and ``vdet`` by 22 to 50 mV. The upper threshold at slow carried
        -1.0 mV of dynamic offset, and \|mean\| + 3.63 sigma was 4.6 mV.
      - serious
-     - The kick was traced to the soft gate nodes (``vdet`` and ``vband``)
-       that both sit on the OUTN side of the upper preamp. Six changes were
-       tried (design notes, threshold budget). None met the budget at both
-       tt and slow without breaking another row, so the kick itself is not
-       reduced. The drawn latch is mirror-symmetric with the clock on its
-       axis, and its matched pairs differ by less than 0.02 fF.
+     - The drawn latch is mirror-symmetric with the clock on its axis, and
+       its matched pairs differ by less than 0.02 fF. Six changes to the
+       first preamp and the latch each traded one row for another (design
+       notes, threshold budget). The kick is now removed at its cause by a
+       second stage in the preamp (case 25).
      - ``thresholds`` on the extracted cells; ``preamp_pairs`` and
-       ``latch_pairs``; ``make mismatch300``. The budget stays open
-       (pending, ``threshold_budget``).
+       ``latch_pairs``; the kick rows of case 25.
    * - 17
      - The detector gave 0.928 V at 200 mV peak at tt, against 0.900 V, and
        ``channel`` printed it only as text.
@@ -219,3 +219,79 @@ this project.
        cycle.
      - ``switching`` with the project's own row ``band_switching`` at every
        corner of the configuration; it also prints ``band_residual_edges``.
+   * - 20
+     - The wide-range thresholds were never run with mismatch, yet a
+       tail-current ratio error moves a ±40 mV trip about 4.4 times as much
+       as a ±10 mV one. On the 30 seeds of CI the wide lower threshold read
+       4.33 mV at 3 sigma at tt.
+     - serious
+     - ``thresholds`` searches both ranges.
+     - Rows of the project's own ``upper_threshold_wide`` and
+       ``lower_threshold_wide``, 30 samples at tt and slow; the wide range
+       in ``make mismatch300``.
+   * - 21
+     - Noise was judged at tt and slow only, yet it grows with temperature,
+       and at slow_hot the wide-range pairs sat at 0.077 V of Vds.
+     - moderate
+     - ``noise`` runs at every corner of the configuration and prints each
+       band edge's gain.
+     - The row of the project's own ``noise_corners`` at all five corners.
+   * - 22
+     - ``settle`` loaded the detector with both preamps but not the
+       latches, their clock or the wire, so it measured a ``vdet`` that the
+       channel never has.
+     - serious
+     - ``settle`` loads the detector as in the channel, latches and clock
+       included, and judges ``vdet`` at the decision instants.
+     - ``settle`` (``settle_rise``, ``settle_fall``).
+   * - 23
+     - ``settle`` read its final value 290 ns after each step, while the
+       detector's gate bias corner is near 3 µs, and the loop ran only 1 µs
+       past lock.
+     - serious
+     - A long case reads the final value at least 15 µs after the step.
+       The loop runs 10 µs past lock.
+     - ``settle`` (``long_shift``, a row of the project's own); ``loop``.
+   * - 24
+     - Eleven benches included the standard cells from a fixed kit path,
+       and four repeated the same breakpoint grid, detector filter copy and
+       front end.
+     - moderate
+     - The decks take the kit from ``$PDK_ROOT`` and include each fixture
+       from one file under ``benches/fixtures/``.
+     - A clean-clone ``.ci/run`` with the kit reached through another
+       ``PDK_ROOT`` path.
+   * - 25
+     - Waveforms of ``channel`` at tt: each clock edge moved both preamp
+       outputs by 0.2 to 0.37 V in common mode, and through the pairs' gate
+       capacitance ``vdet`` and ``vband`` by -18 to +23 mV, still 0.6 to
+       2.1 mV off 12.5 ns later. It set the dynamic part of each threshold,
+       the ripple and the systematic error, and the latch's own gain budget
+       was missed (7.4 against 9).
+     - serious
+     - A second stage in the preamp: an nfet_01v8_lvt pair into divider
+       loads that hold the latch inputs near 1.0 V, with MIM caps on its
+       outputs and tail. The latch kick no longer reaches the first stage's
+       outputs in strength, and the gain to the latch rose to 33 to 34.
+       Six steps towards it are in the design notes.
+     - ``channel`` (``kick_peak_mv`` within 5 mV and ``kick_residue_mv``
+       within 0.1 mV, rows of the project's own at every corner);
+       ``thresholds`` (``systematic_upper`` and ``systematic_lower`` within
+       ±0.3 mV at tt and slow, no mismatch); ``preamp_gain``.
+   * - 26
+     - The latch's integrating nodes overshoot the supply at each rising
+       edge by 0.25 V at tt and 0.45 V at fast.
+     - moderate
+     - The second stage's outputs brought it to 0.23 to 0.31 V. Two
+       further changes in the latch did not reach 0.2 V (design notes).
+     - ``latch_decision`` (``beyond_rails_v``, row ``beyond_rails``); open
+       in the pending list.
+   * - 27
+     - The preamp's first-stage loads were interleaved P N P N, so the two
+       loads did not share a centroid.
+     - moderate
+     - The loads are drawn D P N N P N P P N D, and the second stage's
+       divider repeats P N N P N P P N, so a half turn of each array maps P
+       onto N.
+     - ``preamp_pairs`` (OUTP against OUTN and FIRST_P against FIRST_N,
+       within ±0.1 fF) and LVS of the drawn preamp.

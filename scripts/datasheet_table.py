@@ -5,7 +5,7 @@ import os
 import sys
 import tomllib
 
-CHANNEL_SOURCE = "transistors: preamp, latch and ladder extracted, detector and bias schematic"
+CHANNEL_SOURCE = "transistors: all five blocks extracted"
 SOURCES = {
     "model": "model, from blocks simulated as for the channel",
     "logic": "RTL",
