@@ -70,8 +70,9 @@ flow:
 test:
 	python3 -m pytest -q -n 4 tests
 
-# Record 300 mismatch samples of both thresholds at tt and slow, one corner a target
-mismatch300: mismatch300-tt mismatch300-slow
+# Record 300 mismatch samples of the thresholds at tt and slow, one corner a target
+# Each sample searches both ranges, so the wide range's targets collect from the same runs.
+mismatch300: mismatch300-tt mismatch300-slow mismatch300-wide-tt mismatch300-wide-slow
 
 mismatch300-%: netlist layout
 	@mkdir -p $(RECORDS)
@@ -80,6 +81,10 @@ mismatch300-%: netlist layout
 	  | tee -a $(RECORDS)/mismatch300-$*.txt
 	python3 scripts/mismatch_samples.py --corner $* build/signoff/mismatch300-$*/spec/thresholds \
 	  $(RECORDS)/mismatch300-$*-samples.csv
+
+mismatch300-wide-%: mismatch300-%
+	python3 scripts/mismatch_samples.py --range wide --corner $* build/signoff/mismatch300-$*/spec/thresholds \
+	  $(RECORDS)/mismatch300-wide-$*-samples.csv
 
 # Record detector settling at tt and fast
 settle-corners: netlist layout

@@ -4,8 +4,9 @@
 .include build/netlist/preamp.spice
 
 * Copy of the bias cell with MN2's gate on its own pin and a terminating copy of MN2 and R1
-* on NGATE. Keep it in step with xschem/bias.sch. The check below refuses a copy whose
-* operating current has drifted from the cell's.
+* on NGATE. Keep it in step with xschem/bias.sch and layout/bias.tcl, since the loop cannot be
+* broken inside the extracted cell. The check below refuses a copy whose operating current has
+* drifted from the cell's.
 .subckt bias_open VDD VSS IB_DET IB_UPPER IB_LOWER READY NGATE NGATE_CUT
 XMP1 PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -65,16 +66,17 @@ XMI5 READY DELAY_B VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad='int((
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMI6 READY DELAY_B VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-C2 NGATE VSS 20f m=1
-C3 PGATE VSS 50f m=1
-C4 RTOP VSS 5f m=1
-C5 KICK VSS 3f m=1
-C6 SENSE VSS 4f m=1
-C7 SENSE_RTOP VSS 4f m=1
-C8 LOW_HEADROOM VSS 3f m=1
-C9 DELAY VSS 5f m=1
-C10 NOT_GOOD VSS 3f m=1
-C11 RAMP VSS 3f m=1
+* Wire loads: the extracted capacitance of each net in the drawn cell, summed to ground
+C2 NGATE VSS 134f m=1
+C3 PGATE VSS 217f m=1
+C4 RTOP VSS 42f m=1
+C5 KICK VSS 2f m=1
+C6 SENSE VSS 71f m=1
+C7 SENSE_RTOP VSS 43f m=1
+C8 LOW_HEADROOM VSS 7f m=1
+C9 DELAY VSS 57f m=1
+C10 NOT_GOOD VSS 5f m=1
+C11 RAMP VSS 64f m=1
 XMN2_LOAD VDD NGATE RTOP_LOAD VSS sky130_fd_pr__nfet_01v8 L=2 W=160 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XR1_LOAD VSS RTOP_LOAD VSS sky130_fd_pr__res_high_po_1p41 L=98 mult=1 m=1

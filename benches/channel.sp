@@ -5,7 +5,7 @@
 .include build/netlist/preamp.spice
 .include build/netlist/latch.spice
 .include netlist/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Cases of 300 ns, three clock cycles each: IF peak amplitude and range
 * 1 200 mV narrow (hold), 2 100 mV narrow (down), 3 400 mV narrow (up), 4 no IF narrow (down),

@@ -3,7 +3,8 @@
 .include build/netlist/ladder.spice
 .include build/netlist/preamp.spice
 .include build/netlist/latch.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/fixtures/front_end.sp
 
 * Band and test levels, in band edges from vref
 * Time steps: largest step, and the spacing of the breakpoints after each rising clock edge
@@ -13,41 +14,21 @@
 .param band={vref_set*(1 + 3*wide)/90}
 .param l0=0.5 l1=1.5 l2=-0.5 l3=-1.5 l4=0.5 l5=-1.5 l6=1.5 l7=-0.5
 
-* Supply and reference source
+* Supply, reference source and range select, with the clock, from kit inverters
 Vdd vdd 0 {vdd}
 Vref vref_src 0 {vref_set}
-Rref vref_src vref 100
-
-* Range select and clock from kit inverters
 Vwide wide_in 0 {(1 - wide)*vdd}
-xwide wide_in 0 0 vdd vdd wide sky130_fd_sc_hd__inv_2
-Vclk clk_in 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
-xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+xfront vdd vref_src vref wide_in wide clk front_end
 
 * Detector output through a copy of its low-pass
 Vdet det_src 0 pwl(0 {vref_set + l0*band} 202n {vref_set + l0*band} 203n {vref_set + l1*band}
 + 402n {vref_set + l1*band} 403n {vref_set + l2*band} 602n {vref_set + l2*band} 603n {vref_set + l3*band}
 + 802n {vref_set + l3*band} 803n {vref_set + l4*band} 1002n {vref_set + l4*band} 1003n {vref_set + l5*band}
 + 1202n {vref_set + l5*band} 1203n {vref_set + l6*band} 1402n {vref_set + l6*band} 1403n {vref_set + l7*band})
-XRfilter det_src det_mid 0 sky130_fd_pr__res_high_po_1p41 L=5.5 mult=1 m=1
-XCfilter det_mid 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1
-XRoutput det_mid vdet 0 sky130_fd_pr__res_high_po_1p41 L=11 mult=1 m=1
-Cwire vdet 0 45f
+.include benches/fixtures/lowpass.sp
 
 * Force fine steps through each decision
-* A breakpoint every brkstep from 0.2 ns before each rising clock edge holds the step near
-* brkstep/10 while the latches regenerate, and the step may grow to maxstep elsewhere.
-* The source drives only its own resistor.
-Vbreak breakpoints 0 pwl(0 0 {49.8n + 0*brkstep} 0 {49.8n + 1*brkstep} 0 {49.8n + 2*brkstep} 0
-+ {49.8n + 3*brkstep} 0 {49.8n + 4*brkstep} 0 {49.8n + 5*brkstep} 0 {49.8n + 6*brkstep} 0
-+ {49.8n + 7*brkstep} 0 {49.8n + 8*brkstep} 0 {49.8n + 9*brkstep} 0 {49.8n + 10*brkstep} 0
-+ {49.8n + 11*brkstep} 0 {49.8n + 12*brkstep} 0 {49.8n + 13*brkstep} 0 {49.8n + 14*brkstep} 0
-+ {49.8n + 15*brkstep} 0 {49.8n + 16*brkstep} 0 {49.8n + 17*brkstep} 0 {49.8n + 18*brkstep} 0
-+ {49.8n + 19*brkstep} 0 {49.8n + 20*brkstep} 0 {49.8n + 21*brkstep} 0 {49.8n + 22*brkstep} 0
-+ {49.8n + 23*brkstep} 0 {49.8n + 24*brkstep} 0 {49.8n + 25*brkstep} 0 {49.8n + 26*brkstep} 0
-+ {49.8n + 27*brkstep} 0 {49.8n + 28*brkstep} 0 {49.8n + 29*brkstep} 0 {49.8n + 30*brkstep} 0
-+ {49.8n + 31*brkstep} 0 {49.8n + 32*brkstep} 0 100n 0) r=0
-Rbreak breakpoints 0 1k
+.include benches/fixtures/breakpoints.sp
 
 * Channel without its detector
 xbias vdd 0 ib_det ib_upper ib_lower ready bias
@@ -65,7 +46,7 @@ xload_ready ready 0 0 vdd vdd ready_load sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-save v(up) v(down) v(ready) v(vdd) v(hi_p) v(hi_n) v(lo_p) v(lo_n) v(xpre_hi.tail_a) v(xpre_hi.tail_b) v(xpre_lo.tail_a) v(xpre_lo.tail_b)
+save v(up) v(down) v(ready) v(vdd) v(hi_p) v(hi_n) v(lo_p) v(lo_n) v(xpre_hi.first_p) v(xpre_hi.first_n) v(xpre_lo.first_p) v(xpre_lo.first_n) v(xpre_hi.tail_a) v(xpre_hi.tail_b) v(xpre_lo.tail_a) v(xpre_lo.tail_b)
 
 * Measure the preamp operating point at the first level
 op
@@ -76,14 +57,14 @@ if cm_lo lt out_cm
   let out_cm = cm_lo
 end
 let vds = vector(8)
-let vds[0] = v(hi_n) - v(xpre_hi.tail_a)
-let vds[1] = v(hi_p) - v(xpre_hi.tail_a)
-let vds[2] = v(hi_p) - v(xpre_hi.tail_b)
-let vds[3] = v(hi_n) - v(xpre_hi.tail_b)
-let vds[4] = v(lo_n) - v(xpre_lo.tail_a)
-let vds[5] = v(lo_p) - v(xpre_lo.tail_a)
-let vds[6] = v(lo_p) - v(xpre_lo.tail_b)
-let vds[7] = v(lo_n) - v(xpre_lo.tail_b)
+let vds[0] = v(xpre_hi.first_n) - v(xpre_hi.tail_a)
+let vds[1] = v(xpre_hi.first_p) - v(xpre_hi.tail_a)
+let vds[2] = v(xpre_hi.first_p) - v(xpre_hi.tail_b)
+let vds[3] = v(xpre_hi.first_n) - v(xpre_hi.tail_b)
+let vds[4] = v(xpre_lo.first_n) - v(xpre_lo.tail_a)
+let vds[5] = v(xpre_lo.first_p) - v(xpre_lo.tail_a)
+let vds[6] = v(xpre_lo.first_p) - v(xpre_lo.tail_b)
+let vds[7] = v(xpre_lo.first_n) - v(xpre_lo.tail_b)
 let input_vds = minimum(vds)
 echo "out_cm_v = $&out_cm"
 echo "input_vds_v = $&input_vds"

@@ -1,6 +1,6 @@
 * Latch decision time at 7 mV
 .include build/netlist/latch.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param cm=1.0
 .param vdiff=7m

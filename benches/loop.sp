@@ -5,7 +5,8 @@
 .include build/netlist/preamp.spice
 .include build/netlist/latch.spice
 .include netlist/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/fixtures/front_end.sp
 
 * Cases: 0 IF 1.5 dB above 200 mV peak at code 64, 1 IF 1.5 dB below,
 * 2 IF 1.5 dB above from a 1 us supply ramp from zero, 3 the same from a 100 us ramp
@@ -16,14 +17,17 @@
 * default of 7 that the other benches use, which moves the level by less than 0.1 mV.
 .param case=0
 .param maxstep=100p brkstep=100p
-* Delay of the breakpoint grid, taken by the record of the 100 us ramp (see the design notes)
-.param grid_delay=0
+* The record of the 100 us ramp delays the breakpoint grid by grid_delay (see the design notes).
 .options xtrtol=7
 .csparam maxstep={maxstep}
 .param vref_set=0.9
 .param offset_db={case == 1 ? -1.5 : 1.5}
 .param ramp={case == 2 ? 1u : (case == 3 ? 100u : 0)}
 .csparam ramp={ramp}
+
+* Run on past lock for a hundred cycles, longer than the detector's 3 us gate bias corner
+.param past_lock=10u
+.csparam past_lock={past_lock}
 
 * Start of the loop: after the calibration, or at the start of a supply ramp
 .param tstart={ramp > 0 ? 0 : 300n}
@@ -39,7 +43,6 @@ Vbench vdd_bench 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1p)} {vdd})
 
 * Reference source, set to the calibrated detector level before the loop starts
 Vref vref_src 0 {vref_set}
-Rref vref_src vref 100
 
 * IF generator: a 500 MHz carrier through 50 ohm, after a gain stage of 0.25 dB a code
 * Before the loop starts the IF is 200 mV peak and the tracker is held in reset at code 64.
@@ -49,26 +52,12 @@ Rif if_src if_in 50
 
 * Range select (narrow) and clock from kit inverters
 Vwide wide_in 0 {vdd}
-xwide wide_in 0 0 vdd_bench vdd_bench wide sky130_fd_sc_hd__inv_2
-Vclk clk_in 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
-xclk clk_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_2
+xfront vdd_bench vref_src vref wide_in wide clk front_end
 
 xchannel vdd 0 if_in vref clk wide up down ready channel
 
 * Force fine steps through each decision
-* A breakpoint every brkstep from 0.2 ns before each rising clock edge holds the step near
-* brkstep/10 while the latches regenerate, and the step may grow to maxstep elsewhere.
-* The source drives only its own resistor.
-Vbreak breakpoints 0 pwl(0 0 {49.8n + 0*brkstep} 0 {49.8n + 1*brkstep} 0 {49.8n + 2*brkstep} 0
-+ {49.8n + 3*brkstep} 0 {49.8n + 4*brkstep} 0 {49.8n + 5*brkstep} 0 {49.8n + 6*brkstep} 0
-+ {49.8n + 7*brkstep} 0 {49.8n + 8*brkstep} 0 {49.8n + 9*brkstep} 0 {49.8n + 10*brkstep} 0
-+ {49.8n + 11*brkstep} 0 {49.8n + 12*brkstep} 0 {49.8n + 13*brkstep} 0 {49.8n + 14*brkstep} 0
-+ {49.8n + 15*brkstep} 0 {49.8n + 16*brkstep} 0 {49.8n + 17*brkstep} 0 {49.8n + 18*brkstep} 0
-+ {49.8n + 19*brkstep} 0 {49.8n + 20*brkstep} 0 {49.8n + 21*brkstep} 0 {49.8n + 22*brkstep} 0
-+ {49.8n + 23*brkstep} 0 {49.8n + 24*brkstep} 0 {49.8n + 25*brkstep} 0 {49.8n + 26*brkstep} 0
-+ {49.8n + 27*brkstep} 0 {49.8n + 28*brkstep} 0 {49.8n + 29*brkstep} 0 {49.8n + 30*brkstep} 0
-+ {49.8n + 31*brkstep} 0 {49.8n + 32*brkstep} 0 100n 0) r=0 td={grid_delay}
-Rbreak breakpoints 0 1k
+.include benches/fixtures/breakpoints.sp
 
 * Tracker inputs: a kit gate on each output, and a second one to restore the sense
 xload_up up 0 0 vdd_bench vdd_bench up_load sky130_fd_sc_hd__inv_2
@@ -102,17 +91,20 @@ set num_threads=1
 save v(xchannel.vdet) v(vref) v(ready_in) v(code) v(lock) v(vdd)
 
 * Stop after the calibration, or at lock when there is none
+* Lock must come within 10 us of the start of the loop, or 120 us after a supply ramp.
 * After a supply ramp, ready waits some 25 to 80 us for the detector to settle.
 let t_cal = tstart
 if ramp eq 0
-  let t_limit = tstart + 10u
+  let t_give_up = tstart + 10u
 else
-  let t_limit = ramp + 120u
+  let t_give_up = ramp + 120u
 end
+let t_limit = t_give_up + past_lock
 if ramp eq 0
   stop when time = $&t_cal
 else
   stop when v(lock) > 0.5
+  stop when time = $&t_give_up
 end
 tran 0.1n $&t_limit 0 $&maxstep
 
@@ -128,14 +120,15 @@ if ramp eq 0
   alter Vref dc = $&level
   delete all
   stop when v(lock) > 0.5
+  stop when time = $&t_give_up
   resume
 end
 
-* Run ten cycles past lock, which holds a further run of eight decisions
+* Run on past lock, where a further run of eight decisions must leave the code alone
 let t_end = time[length(time) - 1]
 if v(lock)[length(time) - 1] gt 0.5
   let t_lock = t_end
-  let t_end = t_lock + 1u
+  let t_end = t_lock + past_lock
   delete all
   stop when time = $&t_end
   resume

@@ -4,7 +4,8 @@
 .include build/netlist/ladder.spice
 .include build/netlist/preamp.spice
 .include build/netlist/latch.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/fixtures/front_end.sp
 
 .param vref_set=0.9
 
@@ -12,17 +13,12 @@
 Vdd vdd 0 {vdd}
 
 * Comparator part: vdet held through a copy of the detector low-pass
+* The clock stays high for the 10 ns transient below, so the latches hold their precharge.
 Vref vref_src 0 {vref_set}
-Rref vref_src vref 100
 Vwide wide_in 0 {vdd}
-xwide wide_in 0 0 vdd vdd wide sky130_fd_sc_hd__inv_2
-Vclk clk_in 0 {vdd}
-xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+xfront vdd vref_src vref wide_in wide clk front_end
 Vdet det_src 0 dc {vref_set} ac 1
-XRfilter det_src det_mid 0 sky130_fd_pr__res_high_po_1p41 L=5.5 mult=1 m=1
-XCfilter det_mid 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1
-XRoutput det_mid vdet 0 sky130_fd_pr__res_high_po_1p41 L=11 mult=1 m=1
-Cwire vdet 0 45f
+.include benches/fixtures/lowpass.sp
 xbias vdd 0 ib_det ib_upper ib_lower ready bias
 XMdet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xladder vdd 0 vref wide vband ladder

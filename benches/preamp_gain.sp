@@ -3,7 +3,7 @@
 .include build/netlist/detector.spice
 .include build/netlist/preamp.spice
 .include build/netlist/latch.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply
 Vdd vdd 0 {vdd}

@@ -3,7 +3,8 @@
 .include build/netlist/ladder.spice
 .include build/netlist/preamp.spice
 .include build/netlist/latch.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/fixtures/front_end.sp
 
 * Reference before and after each step
 * Time steps: largest step, and the spacing of the breakpoints after each rising clock edge
@@ -16,14 +17,11 @@
 * and the next two decisions are judged against the new band.
 Vdd vdd 0 {vdd}
 Vref vref_src 0 pwl(0 {va} 1101n {va} 1102n {vb} 1301n {vb} 1302n {va} 1501n {va} 1502n {vb})
-Rref vref_src vref 100
 
-* Range select and clock from kit inverters
+* Range select, with the clock, from kit inverters
 Vwide wide_in 0 pwl(0 {vdd} 301n {vdd} 302n 0 501n 0 502n {vdd} 701n {vdd} 702n 0 901n 0
 + 902n {vdd} 1501n {vdd} 1502n 0)
-xwide wide_in 0 0 vdd vdd wide sky130_fd_sc_hd__inv_2
-Vclk clk_in 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
-xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+xfront vdd vref_src vref wide_in wide clk front_end
 
 * Detector output through a copy of its low-pass, in band edges from the reference
 * The levels are ordered so that no change of range reverses a preamp out of saturation,
@@ -36,25 +34,10 @@ Vdet det_src 0 pwl(0 {va + 0.5*va/90} 301n {va + 0.5*va/90}
 + 1102n {vb - 0.5*vb/90} 1201n {vb - 0.5*vb/90} 1202n {vb + 1.5*vb/90} 1301n {vb + 1.5*vb/90}
 + 1302n {va + 1.5*va/90} 1401n {va + 1.5*va/90} 1402n {va + 0.5*va/90} 1501n {va + 0.5*va/90}
 + 1502n {vb + 0.5*4*vb/90} 1601n {vb + 0.5*4*vb/90} 1602n {vb + 1.5*4*vb/90})
-XRfilter det_src det_mid 0 sky130_fd_pr__res_high_po_1p41 L=5.5 mult=1 m=1
-XCfilter det_mid 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1
-XRoutput det_mid vdet 0 sky130_fd_pr__res_high_po_1p41 L=11 mult=1 m=1
-Cwire vdet 0 45f
+.include benches/fixtures/lowpass.sp
 
 * Force fine steps through each decision
-* A breakpoint every brkstep from 0.2 ns before each rising clock edge holds the step near
-* brkstep/10 while the latches regenerate, and the step may grow to maxstep elsewhere.
-* The source drives only its own resistor.
-Vbreak breakpoints 0 pwl(0 0 {49.8n + 0*brkstep} 0 {49.8n + 1*brkstep} 0 {49.8n + 2*brkstep} 0
-+ {49.8n + 3*brkstep} 0 {49.8n + 4*brkstep} 0 {49.8n + 5*brkstep} 0 {49.8n + 6*brkstep} 0
-+ {49.8n + 7*brkstep} 0 {49.8n + 8*brkstep} 0 {49.8n + 9*brkstep} 0 {49.8n + 10*brkstep} 0
-+ {49.8n + 11*brkstep} 0 {49.8n + 12*brkstep} 0 {49.8n + 13*brkstep} 0 {49.8n + 14*brkstep} 0
-+ {49.8n + 15*brkstep} 0 {49.8n + 16*brkstep} 0 {49.8n + 17*brkstep} 0 {49.8n + 18*brkstep} 0
-+ {49.8n + 19*brkstep} 0 {49.8n + 20*brkstep} 0 {49.8n + 21*brkstep} 0 {49.8n + 22*brkstep} 0
-+ {49.8n + 23*brkstep} 0 {49.8n + 24*brkstep} 0 {49.8n + 25*brkstep} 0 {49.8n + 26*brkstep} 0
-+ {49.8n + 27*brkstep} 0 {49.8n + 28*brkstep} 0 {49.8n + 29*brkstep} 0 {49.8n + 30*brkstep} 0
-+ {49.8n + 31*brkstep} 0 {49.8n + 32*brkstep} 0 100n 0) r=0
-Rbreak breakpoints 0 1k
+.include benches/fixtures/breakpoints.sp
 
 * Channel without its detector
 xbias vdd 0 ib_det ib_upper ib_lower ready bias

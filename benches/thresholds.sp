@@ -1,9 +1,10 @@
-* Threshold search, narrow range
+* Threshold search, both ranges
 .include build/netlist/bias.spice
 .include build/netlist/ladder.spice
 .include build/netlist/preamp.spice
 .include build/netlist/latch.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/fixtures/front_end.sp
 
 * Reference
 .param vref_set=0.9
@@ -15,36 +16,18 @@
 * Supply and reference source
 Vdd vdd 0 {vdd}
 Vref vref_src 0 {vref_set}
-Rref vref_src vref 100
 
-* Narrow range and clock from kit inverters
+* Range select, narrow first, with the clock, from kit inverters
 Vwide wide_in 0 {vdd}
-xwide wide_in 0 0 vdd vdd wide sky130_fd_sc_hd__inv_2
-Vclk clk_in 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
-xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+xfront vdd vref_src vref wide_in wide clk front_end
 
 * Detector output through a copy of its low-pass
 * The level is swept for the static crossings, then set once a cycle by the search below.
 Vsweep det_src 0 {vref_set}
-XRfilter det_src det_mid 0 sky130_fd_pr__res_high_po_1p41 L=5.5 mult=1 m=1
-XCfilter det_mid 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1
-XRoutput det_mid vdet 0 sky130_fd_pr__res_high_po_1p41 L=11 mult=1 m=1
-Cwire vdet 0 45f
+.include benches/fixtures/lowpass.sp
 
 * Force fine steps through each decision
-* A breakpoint every brkstep from 0.2 ns before each rising clock edge holds the step near
-* brkstep/10 while the latches regenerate, and the step may grow to maxstep elsewhere.
-* The source drives only its own resistor.
-Vbreak breakpoints 0 pwl(0 0 {49.8n + 0*brkstep} 0 {49.8n + 1*brkstep} 0 {49.8n + 2*brkstep} 0
-+ {49.8n + 3*brkstep} 0 {49.8n + 4*brkstep} 0 {49.8n + 5*brkstep} 0 {49.8n + 6*brkstep} 0
-+ {49.8n + 7*brkstep} 0 {49.8n + 8*brkstep} 0 {49.8n + 9*brkstep} 0 {49.8n + 10*brkstep} 0
-+ {49.8n + 11*brkstep} 0 {49.8n + 12*brkstep} 0 {49.8n + 13*brkstep} 0 {49.8n + 14*brkstep} 0
-+ {49.8n + 15*brkstep} 0 {49.8n + 16*brkstep} 0 {49.8n + 17*brkstep} 0 {49.8n + 18*brkstep} 0
-+ {49.8n + 19*brkstep} 0 {49.8n + 20*brkstep} 0 {49.8n + 21*brkstep} 0 {49.8n + 22*brkstep} 0
-+ {49.8n + 23*brkstep} 0 {49.8n + 24*brkstep} 0 {49.8n + 25*brkstep} 0 {49.8n + 26*brkstep} 0
-+ {49.8n + 27*brkstep} 0 {49.8n + 28*brkstep} 0 {49.8n + 29*brkstep} 0 {49.8n + 30*brkstep} 0
-+ {49.8n + 31*brkstep} 0 {49.8n + 32*brkstep} 0 100n 0) r=0
-Rbreak breakpoints 0 1k
+.include benches/fixtures/breakpoints.sp
 
 * Channel without its detector
 xbias vdd 0 ib_det ib_upper ib_lower ready bias
@@ -68,10 +51,12 @@ save v(hi_p) v(hi_n) v(lo_p) v(lo_n) v(vref) v(vref_src) v(vdet) v(up) v(down) v
 op
 let source = v(vref_src)
 let pin = v(vref)
+let supply = v(vdd)
 let sweep_low = source - 0.03
 let sweep_high = source + 0.03
 set source = "$&source"
 set pin = "$&pin"
+set supply = "$&supply"
 
 * Find the static crossing of each preamp
 * Each point of the sweep needs gmin stepping, so the step is 1 mV; on the seven samples
@@ -89,28 +74,53 @@ set upper_x = "$&upper_x"
 set lower_x = "$&lower_x"
 echo "static crossings: upper $upper_x V, lower $lower_x V, pin at $pin V"
 
+* Find the wide range's crossings, 15 mV either side of each band edge
+alter Vwide dc = 0
+let sweep_low = $source*94/90 - 0.015
+let sweep_high = $source*94/90 + 0.015
+dc Vsweep $&sweep_low $&sweep_high 1m
+let wide_upper_x = -1
+meas dc wide_upper_x find v(vdet) when v(hi_p)=v(hi_n)
+if wide_upper_x lt -0.5
+  echo "thresholds: the upper preamp output never crosses zero in the wide range"
+  quit 1
+end
+set wide_upper_x = "$&wide_upper_x"
+let sweep_low = $source*86/90 - 0.015
+let sweep_high = $source*86/90 + 0.015
+dc Vsweep $&sweep_low $&sweep_high 1m
+let wide_lower_x = -1
+meas dc wide_lower_x find v(vdet) when v(lo_p)=v(lo_n)
+if wide_lower_x lt -0.5
+  echo "thresholds: the lower preamp output never crosses zero in the wide range"
+  quit 1
+end
+set wide_lower_x = "$&wide_lower_x"
+echo "static crossings, wide range: upper $wide_upper_x V, lower $wide_lower_x V"
+alter Vwide dc = $supply
+
 * Search each threshold by bisection, one decision a cycle, in one transient
 * The level for the decision at 50 ns + k*100 ns is set as the one before is read, 48 ns ahead.
 * The first decision after the operating point is not judged, so the run starts one cycle early.
 * Each search first checks that 10 mV either side of the static crossing decides oppositely,
-* then halves the 20 mV bracket eight times, to 0.08 mV.
+* then halves the 20 mV bracket eight times, to 0.08 mV. The narrow range is searched first.
+* The band takes several cycles to settle after wide rises (switching.band_residual_edges), so
+* wide rises 2 ns before the falling clock edge after the last narrow decision and the wide
+* searches start three decisions later.
 let first_level = $upper_x - 10m
 alter Vsweep dc = $&first_level
 stop when time = 198n
-tran 0.1n 2200n 0 $&maxstep
+tran 0.1n 4400n 0 $&maxstep
+compose centres values $upper_x $lower_x $wide_upper_x $wide_lower_x
+compose senses values 1 (-1) 1 (-1)
 let half = mean(v(vdd))/2
 let cycle = 1
 let search = 0
-let trips = vector(2)
+let trips = vector(4)
 let failed = 0
-while search lt 2
-  if search eq 0
-    let centre = $upper_x
-    let sense = 1
-  else
-    let centre = $lower_x
-    let sense = -1
-  end
+while search lt 4
+  let centre = centres[search]
+  let sense = senses[search]
   let low = centre - 10m*sense
   let high = centre + 10m*sense
   let step = 0
@@ -122,7 +132,7 @@ while search lt 2
       echo "thresholds: the run did not stop at the decision of cycle $&cycle"
       quit 1
     end
-    if search eq 0
+    if sense gt 0
       let fired = v(up)[last] gt half
     else
       let fired = v(down)[last] gt half
@@ -143,19 +153,23 @@ while search lt 2
       end
     end
 
-    * Set the next level
+    * Set the next level, and the range before the first wide search
     let next = (low + high)/2
     if step eq 0
       let next = high
     end
-    if step eq 9 and search eq 0
-      let next = $lower_x + 10m
+    let cycle = cycle + 1
+    if step eq 9 and search lt 3
+      let next = centres[search + 1] - 10m*senses[search + 1]
+      if search eq 1
+        alter Vwide dc = 0
+        let cycle = cycle + 3
+      end
     end
     let trips[search] = (low + high)/2
-    let cycle = cycle + 1
     let stop_time = 98n + cycle*100n
     alter Vsweep dc = $&next
-    if cycle lt 21
+    if search lt 3 or step lt 9
       stop when time = $&stop_time
       resume
     end
@@ -169,20 +183,47 @@ if failed
   echo "thresholds: a search did not bracket its threshold"
   quit 1
 end
-let upper_trip = trips[0]
-let lower_trip = trips[1]
-let upper_error = 1000*(upper_trip - $source*91/90)
-let lower_error = 1000*(lower_trip - $source*89/90)
-let upper_pin_error = 1000*(upper_trip - $pin*91/90)
-let lower_pin_error = 1000*(lower_trip - $pin*89/90)
-let upper_dynamic = 1000*(upper_trip - $upper_x)
-let lower_dynamic = 1000*(lower_trip - $lower_x)
+compose edges values 91 89 94 86
+compose statics values $upper_x $lower_x $wide_upper_x $wide_lower_x
+let errors = 1000*(trips - $source*edges/90)
+let pin_errors = 1000*(trips - $pin*edges/90)
+let dynamic = 1000*(trips - statics)
+let upper_error = errors[0]
+let lower_error = errors[1]
+let upper_pin_error = pin_errors[0]
+let lower_pin_error = pin_errors[1]
+let upper_dynamic = dynamic[0]
+let lower_dynamic = dynamic[1]
+let wide_upper_error = errors[2]
+let wide_lower_error = errors[3]
+let wide_upper_pin_error = pin_errors[2]
+let wide_lower_pin_error = pin_errors[3]
+let wide_upper_dynamic = dynamic[2]
+let wide_lower_dynamic = dynamic[3]
 echo "upper_error_mv = $&upper_error"
 echo "lower_error_mv = $&lower_error"
 echo "upper_pin_error_mv = $&upper_pin_error"
 echo "lower_pin_error_mv = $&lower_pin_error"
 echo "upper_dynamic_mv = $&upper_dynamic"
 echo "lower_dynamic_mv = $&lower_dynamic"
+echo "wide_upper_error_mv = $&wide_upper_error"
+echo "wide_lower_error_mv = $&wide_lower_error"
+echo "wide_upper_pin_error_mv = $&wide_upper_pin_error"
+echo "wide_lower_pin_error_mv = $&wide_lower_pin_error"
+echo "wide_upper_dynamic_mv = $&wide_upper_dynamic"
+echo "wide_lower_dynamic_mv = $&wide_lower_dynamic"
+
+* Take the systematic error of each range as the larger of its two, with its sign
+let systematic = errors[0]
+if abs(errors[1]) gt abs(errors[0])
+  let systematic = errors[1]
+end
+let wide_systematic = errors[2]
+if abs(errors[3]) gt abs(errors[2])
+  let wide_systematic = errors[3]
+end
+echo "systematic_error_mv = $&systematic"
+echo "wide_systematic_error_mv = $&wide_systematic"
 
 .endc
 .end

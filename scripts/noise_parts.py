@@ -50,7 +50,13 @@ def group_of(path):
     tokens = path.split(".")
 
     # Take the top-level instance, after a device letter where there is one
-    instance = tokens[1] if len(tokens) > 1 and len(tokens[0]) == 1 else tokens[0]
+    if len(tokens) > 1 and len(tokens[0]) == 1:
+        tokens = tokens[1:]
+    instance = tokens[0]
+
+    # Look inside the bench's front end, which holds the reference resistor
+    if instance == "xfront" and len(tokens) > 1:
+        instance = tokens[1]
     if instance in ("xladder", "rref"):
         return "ladder"
     if instance in ("xrfilter", "xroutput"):
@@ -102,6 +108,7 @@ def summarise(folder):
     edges = {}
     for edge in EDGES:
         parts, gain = edge_parts(read_values(os.path.join(folder, f"edge_{edge}.txt")))
+        parts["gain"] = gain
         parts["detector"] = detector
         parts["latch"] = latch_input / gain
         parts["total"] = math.sqrt(sum(parts[name] ** 2 for name in
@@ -121,6 +128,8 @@ def main(argv):
         return 1
     for edge in EDGES:
         print(f"{edge}_mv = {edges[edge]['total']:.5f}")
+    for edge in EDGES:
+        print(f"{edge}_gain = {edges[edge]['gain']:.5g}")
     parts = edges[worst]
     print(f"detector_mv = {parts['detector']:.5f}")
     print(f"preamp_mv = {parts['preamp']:.5f}")

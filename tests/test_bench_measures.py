@@ -19,26 +19,34 @@ def run_deck(tmp_path, bench, params, replace=None):
     title, body = deck.split("\n", 1)
     body = CELL_INCLUDE.sub("", body)
     body = body.replace(".include netlist/", f".include {ROOT}/netlist/")
+    body = body.replace(".include benches/", f".include {ROOT}/benches/")
     if replace:
         old, new = replace
         assert old.search(body), f"{bench}: nothing to replace"
         body = old.sub(lambda match: new, body)
     params = {"preamp_offset": 0, "latch_offset": 0, "band_lag": 1e-12,
+              "vref_load": 0, "wide_band_error": 0,
               "latch_slope": 2e9, "latch_tail": 0.3, "detector_base": 0.7,
               "detector_slope": 1, "rise_tau": 1e-9, "fall_tau": 1e-9, "detector_ripple": 0,
+              "detector_drift": 0, "drift_tau": 3e-6,
               "current_delay": 1e-9, "current_fraction": 0.9, "current_scale": 1,
               "ready_delay": 2e-9, "ready_time": 0, "supply_load": 1e9,
               "kick_det": 0, "kick_band": 0, "kick_tau": 5e-9, "latch_over": 0,
-              "detector_drift": 0, **params}
+              "detector_ramp": 0, **params}
     header = [
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
         ".temp 27",
         ".param vdd=1.8",
     ] + [f".param {name}={value}" for name, value in params.items()]
     header.append(f".include {STUBS}")
+
+    # Set the parameters again after the deck's own, as signoff does
+    tail = "\n".join(f".param {name}={value}" for name, value in params.items())
+    body = re.sub(r"^\.end[ \t]*$", lambda match: tail + "\n.end", body, flags=re.M)
     (tmp_path / "run.sp").write_text("\n".join([title] + header + [body]))
     print(f"running {bench} on stub cells with {params}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
+    environment = dict(os.environ, PDK_ROOT=PDK_ROOT)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=environment,
                             capture_output=True, text=True, timeout=600)
     figures = {}
     for line in result.stdout.splitlines():
@@ -64,6 +72,12 @@ def test_thresholds_known_offsets(tmp_path, preamp_offset, latch_offset):
     assert figures["upper_dynamic_mv"] == pytest.approx(dynamic, abs=0.06)
     assert figures["lower_dynamic_mv"] == pytest.approx(-dynamic, abs=0.06)
 
+    # The wide range moves the same way, from its own search after the change of range
+    assert figures["wide_upper_error_mv"] == pytest.approx(shift, abs=0.06)
+    assert figures["wide_lower_error_mv"] == pytest.approx(-shift, abs=0.06)
+    assert figures["wide_upper_dynamic_mv"] == pytest.approx(dynamic, abs=0.06)
+    assert figures["wide_lower_dynamic_mv"] == pytest.approx(-dynamic, abs=0.06)
+
 
 # Print no error when the latch offset puts the trip outside the 20 mV window
 def test_thresholds_unbracketed_trip_fails(tmp_path):
@@ -71,6 +85,37 @@ def test_thresholds_unbracketed_trip_fails(tmp_path):
                              {"preamp_offset": 0, "latch_offset": 100e-3})
     assert code != 0
     assert "upper_error_mv" not in figures
+
+
+# Take the systematic error of each range as the larger of its two thresholds, with its sign
+# A ladder current drops vref_load*100 ohm in the reference source, which moves every
+# threshold down, and the wide band's excess moves the wide thresholds apart. The worst of
+# each range falls on the upper threshold in one case and on the lower one in another.
+@pytest.mark.parametrize("preamp_offset, vref_load, wide_band_error, expected", [
+    (-0.6e-3, -4e-6, -0.5e-3, [1.0044, -0.2044, 0.5178, 0.2822]),
+    (0.1e-3, 4e-6, 1.0e-3, [-0.5044, -0.2956, 0.4822, -1.2822]),
+    (0.6e-3, -1e-6, 0, [-0.4989, 0.6989, -0.4956, 0.6956]),
+])
+def test_thresholds_systematic_worst(tmp_path, preamp_offset, vref_load, wide_band_error, expected):
+    code, figures = run_deck(tmp_path, "thresholds", {"preamp_offset": preamp_offset,
+                                                      "vref_load": vref_load,
+                                                      "wide_band_error": wide_band_error})
+    assert code == 0
+    names = ["upper_error_mv", "lower_error_mv", "wide_upper_error_mv", "wide_lower_error_mv"]
+    for name, value in zip(names, expected):
+        assert figures[name] == pytest.approx(value, abs=0.06)
+    assert figures["systematic_error_mv"] == pytest.approx(max(expected[:2], key=abs), abs=0.06)
+    assert figures["wide_systematic_error_mv"] == pytest.approx(max(expected[2:], key=abs), abs=0.06)
+
+
+# Print no threshold when a wide crossing lies outside its 15 mV sweep
+def test_thresholds_wide_crossing_missing(tmp_path):
+    code, figures = run_deck(tmp_path, "thresholds", {"wide_band_error": 20e-3})
+    assert code != 0
+    assert "upper_error_mv" not in figures
+    assert "wide_upper_error_mv" not in figures
+    assert "systematic_error_mv" not in figures
+    assert "wide_systematic_error_mv" not in figures
 
 
 # Count wrong decisions when an offset pulls both edges inside the half-edge levels
@@ -184,7 +229,7 @@ def test_latch_beyond_rails_missing_node(tmp_path):
                                                         (3e-3, 1e-3, 1e4)])
 def test_channel_kick_known_answer(tmp_path, kick_det, kick_band, drift):
     code, figures = run_deck(tmp_path, "channel", {"kick_det": kick_det, "kick_band": kick_band,
-                                                   "detector_drift": drift})
+                                                   "detector_ramp": drift})
     assert code == 0
     assert figures["kick_peak_mv"] == pytest.approx(3.0, abs=0.1)
 
@@ -229,16 +274,50 @@ def test_channel_level_missing(tmp_path):
     assert "power_mw" not in figures
 
 
-# Time both steps to 2 mV: a 100 mV exponential step under a 0.2 mV ripple takes
-# ln(100/1.9) time constants to stay within 2 mV
+def sampled_settle_ns(tau_ns, step=0.1, band=2e-3):
+    """Return the settling time that the deck reads from an exponential tail sampled at its delays."""
+    delays = [0] + [10 * k for k in range(1, 10)] + [100 + 10 * k for k in range(1, 10)]
+    errors = [step * math.exp(-delay / tau_ns) for delay in delays]
+    last = max(index for index, error in enumerate(errors) if error > band)
+    share = (errors[last] - band) / (errors[last] - errors[last + 1])
+    return delays[last] + share * (delays[last + 1] - delays[last])
+
+
+# Time both 100 mV steps to 2 mV from vdet at the rising clock edges, 10 to 190 ns after each
+# step, with a 1 GHz ripple that the edges do not see
 @pytest.mark.parametrize("rise_tau, fall_tau", [(8e-9, 14e-9), (14e-9, 8e-9)])
 def test_settle_known_time_constants(tmp_path, rise_tau, fall_tau):
     code, figures = run_deck(tmp_path, "settle", {"rise_tau": rise_tau, "fall_tau": fall_tau,
                                                   "detector_ripple": 0.2e-3})
     assert code == 0
-    assert figures["rise_ns"] == pytest.approx(1e9 * rise_tau * math.log(100 / 1.9), rel=0.05)
-    assert figures["fall_ns"] == pytest.approx(1e9 * fall_tau * math.log(100 / 1.9), rel=0.05)
+    assert figures["rise_ns"] == pytest.approx(sampled_settle_ns(1e9 * rise_tau), rel=0.03)
+    assert figures["fall_ns"] == pytest.approx(sampled_settle_ns(1e9 * fall_tau), rel=0.03)
     assert figures["ripple_mv"] == pytest.approx(0.2, abs=0.02)
+
+
+# Give no time for a fall that is still outside 2 mV at the last edge judged
+def test_settle_slow_fall_unmeasured(tmp_path):
+    code, figures = run_deck(tmp_path, "settle", {"rise_tau": 8e-9, "fall_tau": 60e-9})
+    assert code == 0
+    assert figures["rise_ns"] == pytest.approx(sampled_settle_ns(8), rel=0.03)
+    assert "fall_ns" not in figures
+
+
+# Read the shift of vdet from 290 ns to 15.09 us after the long step, either way
+@pytest.mark.parametrize("drift", [2e-3, -1.5e-3])
+def test_settle_long_shift(tmp_path, drift):
+    code, figures = run_deck(tmp_path, "settle", {"case": 1, "detector_drift": drift})
+    assert code == 0
+    expected = 1000 * drift * (math.exp(-0.29 / 3) - math.exp(-15.09 / 3))
+    assert figures["long_shift_mv"] == pytest.approx(expected, abs=0.03)
+    assert "rise_ns" not in figures
+
+
+# Refuse a long step that the detector does not follow
+def test_settle_long_flat_detector_fails(tmp_path):
+    code, figures = run_deck(tmp_path, "settle", {"case": 1, "detector_slope": 0})
+    assert code != 0
+    assert "long_shift_mv" not in figures
 
 
 # Refuse a detector that does not follow the steps

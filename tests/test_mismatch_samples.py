@@ -71,3 +71,22 @@ def test_collects_one_corner(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "printed no thresholds" not in result.stdout
     assert (tmp_path / "tt.csv").read_text().splitlines()[2:] == ["tt,1,-1.5,2.25,-0.25,0.5"]
+
+
+# Collect the wide range's thresholds from the same logs, and refuse a log without them
+def test_collects_wide_range(tmp_path):
+    folder = tmp_path / "thresholds"
+    wide = "wide_upper_error_mv = 3.5\nwide_lower_error_mv = -4.25\nwide_upper_dynamic_mv = 0.125\nwide_lower_dynamic_mv = -1.5\n"
+    write_sample(folder, "tt_sample_1", LOG.format(upper=-1.5, lower=2.25) + wide)
+    result = subprocess.run([sys.executable, SCRIPT, "--range", "wide", str(folder), str(tmp_path / "wide.csv")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = (tmp_path / "wide.csv").read_text().splitlines()
+    assert lines[1] == "corner,sample,wide_upper_error_mv,wide_lower_error_mv,wide_upper_dynamic_mv,wide_lower_dynamic_mv"
+    assert lines[2:] == ["tt,1,3.5,-4.25,0.125,-1.5"]
+
+    write_sample(folder, "tt_sample_2", LOG.format(upper=0.75, lower=-3.0) + "wide_upper_error_mv = 1.0\n")
+    result = subprocess.run([sys.executable, SCRIPT, "--range", "wide", str(folder), str(tmp_path / "wide.csv")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no wide_lower_error_mv" in result.stderr
