@@ -65,7 +65,9 @@ Gain below its budget
       budget for the latch input.
 
    The drop across the loads is set by the headroom at 1.62 V and 85 C, so
-   the gain stays near 8. Open, as ``preamp:spec:gain``.
+   the first stage stays near 8. The second stage that removes the latch
+   kick (below) brings the preamp to 34.4 at tt and 33.0 at slow on the
+   drawn cell, so the row is met.
 
 Latch kick through the soft gates
    At tt, with the preamp, latch and ladder extracted, each rising clock edge
@@ -254,11 +256,13 @@ Kickback against the threshold budget
    6. A latch input pair of half the area. The upper threshold improved by
       0.25 mV, while the latch's own offset rose by 40 %.
 
-   On the extracted cells the nominal means are -0.55 and -0.64 mV at tt,
-   and -0.03 and -0.82 mV at slow, so the lower threshold at slow sets the
-   budget. The figures of the 30- and 300-sample runs are in the sweeps
-   document. Over 30 samples the lower threshold at slow reaches 4.14 mV,
-   and over 300 samples 4.06 mV. The budget stays open.
+   On the extracted cells the nominal means were -0.55 and -0.64 mV at tt,
+   and -0.03 and -0.82 mV at slow, so the lower threshold at slow set the
+   budget: 4.14 mV over 30 samples and 4.06 mV over 300. The preamp's
+   second stage (Preamp, latch kick through the soft gates) removed the
+   kick at its cause. With all five blocks extracted the dynamic part is
+   one search step (0.04 mV), and over the 30 samples of CI \|mean\| +
+   3.63 sigma is at most 3.95 mV (upper threshold, tt).
 
 Benches
 -------
@@ -293,8 +297,9 @@ Latch noise from constants
    3 GHz), because the gate then reaches the drain through its capacitances
    as well as through gm, and the share came out three times low. It is read
    a decade lower, where the density is flat from 1 MHz to 300 MHz. The
-   share is 0.84 mV at the latch input at slow, 0.14 mV at ``vdet``, against
-   a budget of 0.1 mV for that part. The total stays at 0.227 mV.
+   share was 0.84 mV at the latch input at slow, 0.14 mV at ``vdet``, against
+   a budget of 0.1 mV for that part. Behind the preamp's second stage it is
+   0.03 mV, and the total is 0.16 mV at tt.
 
 Kick residue read against a drifting detector
    ``channel`` reads the kick in its calibration run, 350 to 450 ns after
@@ -355,12 +360,25 @@ Settling against a near final value
    ``settle`` takes the final value 290 to 300 ns after each step, so a
    drift slower than that is not counted. The detector's 3 µs gate corner
    keeps its drift after a step under 0.5 mV, which is inside the 2 mV band.
-   This is a limit of the bench, and no own check covers the slow drift yet.
+   A long case now reads the shift from 290 ns to 15 µs after a step up
+   (``settle_long_shift``). At a 50 ps largest step that run did not finish
+   within 30 minutes on the extracted detector, so the row runs at 100 ps,
+   at tt and slow. On the first-stage preamp at tt the shift read -1.08 mV
+   at 100 ps and -1.35 mV at 50 ps, both within the 2 mV row.
 
 Startup times read on the run's own time points
    ``startup`` reads the supply and current crossings on the transient's
    own points, which are 0.11 µs apart on the 100 µs ramp, so a time can
    read up to 0.22 µs short there. Its known-answer test allows for that.
+
+Runs that stopped once and passed when repeated
+   Under a fully loaded machine two runs failed once and passed when the
+   same deck was run again. One threshold sample at tt resumed after its
+   stop at 1.798 µs and ran to the end without stopping at 1.898 µs, so
+   the search refused it. The model bench's noise deck at fast ended
+   after its operating point, with no message. The cause is not found. A
+   failed run is never counted as a figure, so either would fail CI rather
+   than pass it.
 
 Second transient in a co-simulated deck
    With the tracker in Icarus through ``d_cosim``, a second ``tran`` in the

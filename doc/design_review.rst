@@ -226,16 +226,18 @@ this project.
        4.33 mV at 3 sigma at tt.
      - serious
      - ``thresholds`` searches both ranges.
-     - Rows of the project's own ``upper_threshold_wide`` and
-       ``lower_threshold_wide``, 30 samples at tt and slow; the wide range
-       in ``make mismatch300``.
+     - Rows of the project's own ``wide_upper_threshold`` and
+       ``wide_lower_threshold``, 30 samples at tt and slow, from the same
+       search runs as the narrow rows; the wide range in ``make
+       mismatch300`` (its records predate the second stage, pending).
    * - 21
      - Noise was judged at tt and slow only, yet it grows with temperature,
        and at slow_hot the wide-range pairs sat at 0.077 V of Vds.
      - moderate
      - ``noise`` runs at every corner of the configuration and prints each
        band edge's gain.
-     - The row of the project's own ``noise_corners`` at all five corners.
+     - The rows of the project's own ``noise_corners`` and
+       ``noise_corners_stretch`` (printed, not gating) at all five corners.
    * - 22
      - ``settle`` loaded the detector with both preamps but not the
        latches, their clock or the wire, so it measured a ``vdet`` that the
@@ -251,7 +253,9 @@ this project.
      - serious
      - A long case reads the final value at least 15 µs after the step.
        The loop runs 10 µs past lock.
-     - ``settle`` (``long_shift``, a row of the project's own); ``loop``.
+     - ``settle`` (``settle_long_shift`` within ±2 mV, a row of the
+       project's own at tt and slow); ``loop``, whose CI row stops 1 µs past
+       lock while ``make loop-records`` runs 10 µs past it.
    * - 24
      - Eleven benches included the standard cells from a fixed kit path,
        and four repeated the same breakpoint grid, detector filter copy and
@@ -276,8 +280,9 @@ this project.
        Six steps towards it are in the design notes.
      - ``channel`` (``kick_peak_mv`` within 5 mV and ``kick_residue_mv``
        within 0.1 mV, rows of the project's own at every corner);
-       ``thresholds`` (``systematic_upper`` and ``systematic_lower`` within
-       ±0.3 mV at tt and slow, no mismatch); ``preamp_gain``.
+       ``thresholds`` (``systematic_threshold`` within ±0.3 mV at tt and
+       slow, no mismatch, and ``wide_systematic_threshold``, open in the
+       pending list); ``preamp_gain``.
    * - 26
      - The latch's integrating nodes overshoot the supply at each rising
        edge by 0.25 V at tt and 0.45 V at fast.

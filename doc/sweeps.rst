@@ -3,9 +3,13 @@ Recorded sweeps
 
 These sweeps run longer than CI allows. Each is a make target that writes
 its full output to ``doc/records/``. Every figure below was read from those
-records and was made on the tree of this commit, with the preamp, the latch
-and the ladder extracted from their layouts and the detector and the bias as
-schematics.
+records. They were made on the single-stage preamp, before its second stage
+was added and before the detector and the bias were drawn, with the preamp,
+the latch and the ladder extracted from their layouts and the detector and
+the bias as schematics. None of them has been rerun on the present design,
+which the pending list says (``mismatch300_records``); the figures show the
+design they were made on, not this one. ``make mismatch300`` now also runs
+the wide range, and the loop records now run 10 µs past lock.
 
 Threshold mismatch, 300 samples
 -------------------------------

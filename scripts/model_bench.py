@@ -492,8 +492,13 @@ class Bench:
 
     def noise(self):
         """Run the project's noise deck on this corner's cells and take its worst edge."""
-        lines = [line for line in self.template_of_bench("noise.sp").splitlines()
-                 if not line.lower().startswith(".include")]
+        # Keep the deck's own fixtures, from the project's root, and take the cells from signoff
+        lines = []
+        for line in self.template_of_bench("noise.sp").splitlines():
+            if line.lower().startswith(".include benches/"):
+                lines.append(f".include {os.path.join(ROOT, line.split(None, 1)[1])}")
+            elif not line.lower().startswith(".include"):
+                lines.append(line)
         lines[1:1] = [".include @HEADER@", ".include @NETLIST@", ".include @HD_CELLS@"]
         folder, _ = self.spice("noise", "\n".join(lines) + "\n")
         sys.path.insert(0, HERE)

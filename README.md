@@ -7,11 +7,12 @@ whether the detected level lies above, below or inside a dead band around a
 reference near 900 mV. The band is vref/90 (±10 mV at 900 mV) or 4·vref/90
 (±40 mV), chosen by the `wide` pin. The band is set by a resistor ratio and
 by a double-pair preamp whose two pairs cross where `vdet - vref` equals
-`vref - vband`, so it needs no trim. A tracker in SystemVerilog
-(`rtl/tracker.sv`) filters the decisions over eight cycles and steps a 7-bit
-gain code with a lock flag, and `model/` holds a timed real-number model of
-the channel. The datasheet, `doc/datasheet.rst`, describes its use and
-gives every figure.
+`vref - vband`, so it needs no trim. A second stage in each preamp keeps the
+latch's clock kick off the soft `vdet` and `vband` nodes and lifts the gain
+to the latch to about 33. A tracker in SystemVerilog (`rtl/tracker.sv`)
+filters the decisions over eight cycles and steps a 7-bit gain code with a
+lock flag, and `model/` holds a timed real-number model of the channel. The
+datasheet, `doc/datasheet.rst`, describes its use and gives every figure.
 
 ```
  if_in ─┤├─ detector ── vdet ──┬──────────────┐
@@ -19,9 +20,10 @@ gives every figure.
  vref ───────────┬─────────────┼───────┐      │
                  │          ┌──┴───────┴─┐  ┌─┴──────────┐
                ladder ─vband┤ preamp hi  │  │ preamp lo  │
-             (vref/90 or    └─────┬──────┘  └─────┬──────┘
-              4·vref/90)       latch hi        latch lo    ── clk
- wide ───────────┘                │ up            │ down
+             (vref/90 or    │ 2 stages   │  │ 2 stages   │
+              4·vref/90)    └─────┬──────┘  └─────┬──────┘
+ wide ───────────┘             latch hi        latch lo    ── clk
+                                  │ up            │ down
  bias (PTAT beta multiplier, start-up, ready) feeds detector and preamps
 ```
 
@@ -139,7 +141,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs the whole sign-off of the four configurations in
+`make signoff` runs the whole sign-off of the six configurations in
 `signoff/`, and `.ci/run` does what CI does. `make logic` runs the tracker's
 bench and reset test, and `make flow` takes the tracker through the
 OpenROAD flow into `build/flow/`.
@@ -148,19 +150,27 @@ OpenROAD flow into `build/flow/`.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| `channel` | the whole channel, seven IF cases in both ranges | `function_typical`, `function`, `power` |
+| `channel` | the whole channel, seven IF cases in both ranges, and the clock kick on `vdet` and `vband` | `function_typical`, `function`, `power`, `kick_peak`, `kick_residue` |
 | `decide` | bias, ladder, preamps and latches at 1.5 and 0.5 band edges | `decide` |
-| `thresholds` | a bisection of both narrow thresholds, 30 mismatch samples | `upper_threshold`, `lower_threshold` |
-| `noise` | `.noise` at the four band edges and the detector point, and the latch window | `noise`, `noise_stretch` |
-| `settle` | the detector after 6 dB steps up and down | `settle_rise`, `settle_fall` |
+| `thresholds` | a bisection of all four thresholds, 30 mismatch samples, and a run without mismatch | `upper_threshold`, `lower_threshold`, `wide_upper_threshold`, `wide_lower_threshold`, `systematic_threshold`, `wide_systematic_threshold` |
+| `noise` | `.noise` at the four band edges and the detector point, and the latch window | `noise`, `noise_stretch`, `noise_corners`, `noise_corners_stretch` |
+| `settle` | the detector, loaded as in the channel, after 6 dB steps up and down, judged at the decision instants, and 15 µs after a step | `settle_rise`, `settle_fall`, `settle_long_shift` |
 | `startup` | the bias from 1 µs and 100 µs supply ramps | `startup` |
-| `bias_loop` | the bias loop broken at a gate, AC | `bias_loop` |
+| `bias_loop` | the bias loop broken at a gate, AC, on a copy of the cell with its extracted wire loads | `bias_loop` |
 | `switching` | decisions after a change of `wide` and a reference step | `band_switching` |
 | `loop` | the whole channel with the tracker acting through `d_cosim`, from 1.5 dB above | `loop_lock` |
 | `model` | block simulations for the model's parameters, both searches of all four thresholds, and the model's 127-code slew | `model_agreement`, `slew` |
 | `logic` | the tracker's self-checking bench around the model (Verilator) and its reset test (Icarus) | `logic_bench`, `logic_reset` |
 | `flow` | the tracker through the stock OpenROAD flow on sky130hd, timed at slow and fast with a 5 % derate | `flow_violations`, `setup_slack`, `hold_slack` |
-| `preamp_pairs`, `latch_pairs` | the extracted capacitance of each matched net pair | five balance rows |
+| `preamp_pairs`, `latch_pairs` | the extracted capacitance of each matched net pair | six balance rows |
+| `preamp_gain` | the drawn preamp, both stages, into a latch (`signoff/preamp.toml`) | `gain` |
+| `latch_decision` | the drawn latch behind the preamp's output impedance (`signoff/latch.toml`) | `decision_time`, `beyond_rails` |
+| `ladder_ratio` | the drawn ladder's two taps (`signoff/ladder.toml`) | `narrow_ratio`, `wide_ratio` |
+| `detector_level` | the drawn detector at 200 mV peak, loaded as in the channel (`signoff/detector.toml`) | `level` |
+| `bias_current` | the drawn bias's `ib_upper` output after a supply ramp (`signoff/bias.toml`) | `upper_current` |
+
+The decks take the kit from `$PDK_ROOT` and include their shared fixtures
+(front end, breakpoint grid, detector filter copy) from `benches/fixtures/`.
 
 ## Sweeps
 
@@ -169,7 +179,7 @@ The sweeps below take longer than CI allows. Their output is recorded in
 
 | Target | What it runs |
 |---|---|
-| `make mismatch300` | `thresholds` with 300 mismatch samples at tt and slow (`mismatch300-tt`, `mismatch300-slow`) |
+| `make mismatch300` | `thresholds` with 300 mismatch samples at tt and slow, both ranges (`mismatch300-tt`, `mismatch300-slow`, and the wide-range sample files) |
 | `make crossed-corners` | `channel`, `decide`, `switching`, `settle`, `startup` and `bias_loop` at the five crossings of the ranges |
 | `make step-check` | `decide`, `switching` and `thresholds` at fast_cold, as built and with the time steps halved |
 | `make settle-corners` | `settle` at tt and fast |
