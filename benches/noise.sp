@@ -13,7 +13,8 @@
 Vdd vdd 0 {vdd}
 
 * Comparator part: vdet held through a copy of the detector low-pass
-* The clock stays high for the 10 ns transient below, so the latches hold their precharge.
+* The clock input stays high for 50 ns, past the 10 ns transient below, so the latches stay in
+* precharge as they do at the operating point.
 Vref vref_src 0 {vref_set}
 Vwide wide_in 0 {vdd}
 xfront vdd vref_src vref wide_in wide clk front_end

@@ -16,8 +16,11 @@ compares ``vdet`` with ``vref``, pair B compares ``vref`` with a ladder tap
 ``vband``, and both share one pair of loads, so the preamp output crosses
 zero where ``vdet - vref`` equals ``vref - vband``. The band is then a
 resistor ratio times the reference at every corner and needs no trim. A
-StrongARM latch with an SR output decides each threshold, and a
-weak-inversion beta multiplier biases the detector and both preamps.
+second stage in each preamp amplifies that difference again into divider
+loads that hold the latch inputs near 1.0 V, so the latch's clock kick stays
+off the soft ``vdet`` and ``vband`` nodes. A StrongARM latch with an SR
+output decides each threshold, and a weak-inversion beta multiplier biases
+the detector and both preamps.
 
 .. image:: img/levels.png
 
@@ -166,10 +169,14 @@ Thresholds and noise
 Each threshold is judged against the reference source as \|mean\| + 3 sigma
 of 30 fixed-seed mismatch samples, untrimmed, in the narrow range at tt and
 slow. Over the 300-sample runs of ``make mismatch300`` the spread is near
-0.9 mV sigma on both thresholds at both corners (``doc/sweeps.rst``). About
-half a millivolt of each mean is dynamic: the latch edge kicks ``vdet`` and
-``vband`` through the preamps while it decides. The thresholds bench prints
-that part as the trip less the preamp's static crossing.
+0.9 mV sigma on both thresholds at both corners (``doc/sweeps.rst``). The
+thresholds bench prints the dynamic part of each mean, the trip less the
+preamp's static crossing. It is one step of the search (0.04 mV), because
+the preamp's second stage keeps the latch's clock kick off ``vdet`` and
+``vband``. The ``channel`` bench reads that kick directly: the largest move
+of either node at a clock edge, and what is left of it 12.5 ns later,
+against the line through the settled values before the edge and before the
+next one.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. The preamp and ladder parts come from ``.noise`` with ``vdet``
@@ -179,14 +186,18 @@ conducts all the time. The latch part is taken at the same corner: a
 transient times the latch's integration window T (about 0.15 to 0.2 ns),
 and ``.noise`` gives the input-referred density of a replica input device
 biased where that window is halfway. The noise of the pair over a bandwidth
-of 1/(2T) is divided by the preamp gain. The other latch devices are not
-counted. The worst of the four edges is the figure.
+of 1/(2T) is divided by the gain of both preamp stages at that edge, which
+the bench prints. The other latch devices are not counted. The worst of the
+four edges is the figure.
 
 Curves
 ------
 
 Each curve is drawn by ``scripts/datasheet_plots.py`` from the project's own
-runs (``make pictures``), with the preamp, latch and ladder extracted.
+runs (``make pictures``). The level, settling and noise curves come from the
+clean-clone run of the Performance section, with all five blocks extracted.
+The reference sweep and the 300-sample spread come from records made on the
+single-stage preamp, which have not been rerun (``doc/sweeps.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -238,8 +249,10 @@ circuit:
    * - Ladder (``ladder_model.sv``)
      - vband = vref·(1 − ratio), with the narrow or wide ratio
    * - Preamp (``preamp_model.sv``)
-     - out = limit_A·tanh(gain_A·ΔA/limit_A) − limit_B·tanh(gain_B·ΔB/limit_B)
-       + offset, for the input differences ΔA and ΔB of the two pairs
+     - first = limit_A·tanh(gain_A·ΔA/limit_A) − limit_B·tanh(gain_B·ΔB/limit_B)
+       + offset, for the input differences ΔA and ΔB of the two pairs, then
+       out = limit_2·tanh(gain_2·(first + offset_2)/limit_2) for the second
+       stage
    * - Latch (``latch_model.sv``)
      - decides out > offset on the rising edge, valid after the decision time
    * - Noise (``noise_model.sv``)
@@ -256,9 +269,11 @@ bench then searches all four thresholds on the transistors (nominal, a
 ±5 mV bracket about each ideal edge, then seven halvings) and on the model
 with its noise switched off, and prints the worst gap
 (``threshold_gap_mv``). The slew runs with the noise on. The defaults in
-the source are the tt values. The model's offsets do not include the latch's kick back
-through the preamps onto ``vdet`` and ``vband``, which the transistors show,
-so its gap is largest at fast_cold.
+the source are the tt values. The pairs are fitted on the first stage's
+outputs and the second stage on its own, from one staircase of 80 ns steps.
+The model has no term for the latch's kick back onto ``vdet`` and
+``vband``, which the second stage has made too small to move a threshold by
+more than a step of the search.
 
 Planted faults
 --------------
@@ -276,7 +291,8 @@ project. Each must turn a passing row into a failing one.
      - the bias loses its start-up circuit
      - ``startup``
    * - ``half_hold_sink``
-     - the detector's hold sink drawn with 8 fingers instead of 16
+     - the detector's hold sink given 8 fingers instead of 16, in the
+       schematic and in the layout alike
      - ``settle_fall`` at slow
    * - ``tap_slip``
      - the ladder's TAP4 tap taken one unit low in the layout
@@ -286,8 +302,9 @@ project. Each must turn a passing row into a failing one.
      - ``logic_bench``
 
 ``half_hold_sink`` also moves the model: at tt the ``model`` bench reads a
-fall slew of 2.96 mV/ns against 4.19 mV/ns, and a detector level at 200 mV
-peak of 0.928 V against 0.898 V.
+fall slew of 2.95 mV/ns against 4.17 mV/ns, and a detector level at 200 mV
+peak of 0.928 V against 0.898 V (``signoff sim`` of that bench on a patched
+copy and on the tree, all five blocks extracted).
 
 Layout
 ------
@@ -299,9 +316,12 @@ Layout
      - Area
      - Matching
    * - preamp
-     - 4007 µm²
+     - 5824 µm²
      - pair A and pair B each a common-centroid row (A1 A2 A2 A1) with
-       dummies, side by side; loads interleaved with end dummies
+       dummies, side by side; first-stage loads D P N N P N P P N D; second
+       pair interdigitated with dummies; divider units repeating P N N P N P
+       P N, so a half turn maps P onto N; OUTP and OUTN, FIRST_P and FIRST_N
+       mirror images
    * - latch
      - 584 µm²
      - mirror-symmetric about the input pair's axis, cross-quad input pair,
@@ -310,6 +330,14 @@ Layout
      - 7610 µm²
      - 90 units in one row with end dummies, units 1 to 4 at the centre,
        Kelvin taps, top units strapped in metal
+   * - detector
+     - 12324 µm²
+     - follower and sink mirror compact, MIM caps under the ``vdet`` route,
+       ``vdet`` alone on metal 5
+   * - bias
+     - 11446 µm²
+     - 1:K pair common-centroid with dummies, mirror outputs interdigitated
+       about one centroid
    * - tracker
      - 70 × 70 µm die
      - stock OpenROAD flow on sky130hd
@@ -319,3 +347,7 @@ Layout
 .. image:: img/latch_layout.png
 
 .. image:: img/ladder_layout.png
+
+.. image:: img/detector_layout.png
+
+.. image:: img/bias_layout.png

@@ -113,9 +113,23 @@ Latch kick through the soft gates
       the reversal settles before the next decision.
 
    The second stage lifts the gain from ``vdet`` to the latch from about 8
-   to about 40 and divides the latch's offset and noise by it. It costs
-   72 µA in both preamps, so the power at tt is about 0.4 mW against the
-   plan's 0.3 mW budget (the 0.8 mW row is met).
+   to 33 to 34 on the drawn preamp and divides the latch's offset and noise
+   by it. It costs 72 µA in both preamps, so the power at tt is 0.42 mW
+   against the plan's 0.3 mW budget (the 0.8 mW row is met).
+
+Kick residue at fast
+   With all five blocks extracted, 12.5 ns after a clock edge ``vdet`` and
+   ``vband`` are within 0.06 to 0.08 mV of their settled line at tt, slow
+   and slow_hot, but 0.107 mV at fast and 0.110 mV at fast_cold, against
+   0.1 mV. The peak at the edge is about 1 mV, and ``vdet`` returns through
+   the detector's own filter, so about a tenth of it is left. Copies of
+   ``channel`` at fast with the second stage written in SPICE on the
+   extracted first stage changed the second stage four ways: 100 fF on each
+   output and 200 fF on its tail at 9 µA, the same at 18 µA into half the
+   loads, 150 fF on each output, and 200 fF with 400 fF on the tail. The
+   residue moved by less than 0.01 mV among them. A copy with the detector
+   on a bias cell of its own read the same, so the path is not the shared
+   bias. The row stays open in the pending list with its best figure.
 
 Output common mode low with the real bias
    The bias sets 4.6 µA rather than 4 µA at tt, so the 94 kΩ loads dropped

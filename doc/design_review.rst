@@ -279,7 +279,8 @@ this project.
        outputs in strength, and the gain to the latch rose to 33 to 34.
        Six steps towards it are in the design notes.
      - ``channel`` (``kick_peak_mv`` within 5 mV and ``kick_residue_mv``
-       within 0.1 mV, rows of the project's own at every corner);
+       within 0.1 mV, rows of the project's own at every corner; the
+       residue is open in the pending list at fast and fast_cold);
        ``thresholds`` (``systematic_threshold`` within ±0.3 mV at tt and
        slow, no mismatch, and ``wide_systematic_threshold``, open in the
        pending list); ``preamp_gain``.
