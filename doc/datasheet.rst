@@ -132,13 +132,14 @@ Performance
 
 The figures below come from the whole sign-off, ``signoff run`` on every
 configuration in ``signoff/``, as ``.ci/run`` ran it on a clean clone of
-commit d3a8e2a. The preamp, latch and ladder are simulated as extracted
-from their layouts (capacitance only), and the detector and bias as
-schematics with estimated wire loads. Noise is an estimate from ``.noise``,
-because ngspice has no periodic noise analysis. The tracker's rows run
-once, and are listed at tt, while the flow times the routed tracker at the
-slow and fast Liberty corners itself. Where a row held at every corner with
-the same figure, the table names the first.
+commit be25c86. All five analog blocks are simulated as extracted from their
+layouts (capacitance only), and only the wire loads between them are
+estimates. Noise is an estimate from ``.noise``, because ngspice has no
+periodic noise analysis. The tracker's rows run once, and are listed at tt,
+while the flow times the routed tracker at the slow and fast Liberty corners
+itself. Where a row held at every corner with the same figure, the table
+names the first. The rows that are open, with their best figures, are in
+``signoff/pending``.
 
 .. include:: performance.rst
 
@@ -152,10 +153,13 @@ acting during the run, through ``d_cosim`` and Icarus, and a gain stage of
 clean-clone run of the Performance section, at every corner
 the code steps down from 64 to 60, one step every eight cycles, and
 ``lock`` rises after 40 cycles (4.3 µs), with ``vdet`` inside the narrow
-band and no code change while locked. From 1.5 dB below, the code steps up
-to 68 in the same 40 cycles (``make loop-records``, at tt and slow). The loop stops at the first code inside the
-band, so it locks near the edge it came from: ``vdet`` sat 7.6 to 9.1 mV
-above the reference at lock, against a band edge of 9.9 to 10.1 mV. A code
+band and no code change while locked. The CI row stops 1 µs past lock; the
+deck runs 10 µs past it for the records. From 1.5 dB below, the code steps
+up to 68 in the same 40 cycles (``make loop-records``, at tt and slow, a
+record made on the single-stage preamp). The loop stops at the first code
+inside the band, so it locks near the edge it came from: ``vdet`` sat 7.4
+to 8.8 mV above the reference at lock, against a band edge of 9.9 to
+10.1 mV. A code
 step is about 5.8 mV at ``vdet``. The ``doc/sweeps.rst`` document gives the
 runs from supply ramps.
 

@@ -42,80 +42,41 @@ datasheet, `doc/datasheet.rst`, describes its use and gives every figure.
 The datasheet (`doc/datasheet.rst`) lists every row with its worst figure,
 where it was met and what it was simulated on. Its table comes from the
 whole sign-off, `signoff run` on every configuration as `.ci/run` ran it on
-a clean clone of commit d3a8e2a, alone on the machine. It ended SIGNOFF
-PASS on the channel, latch and ladder configurations, and SIGNOFF OPEN on
-the preamp configuration, whose one failure (its gain budget) is pending.
-All 73 tests passed, and it exited 0 in 1496 s (25 minutes) on 8 cores.
-An earlier run, of commit 1bb7641, took 35 minutes; the threshold search's
-static sweep now steps 1 mV instead of 0.2 mV, which cut its 60 sample
-runs from 7637 s to 3252 s of CPU and moved the worst lower threshold
-from -3.5427 to -3.5429 mV (design notes). A later clean-clone run, of
-981ec42, whose changes since d3a8e2a are in documents, the pending list, a
-bench comment and make targets, gave the same verdicts and 73 passing tests
-in 1370 s, with three closed-loop records running beside it at nice 19. The preamp, the latch and the ladder are drawn, and every
-bench simulates their netlists as extracted from the layout (capacitance
-only). The detector and the bias are schematics with estimated wire loads.
-Rows without a named corner run at five corners: tt, slow (ss, 1.62 V,
--40 C), fast (ff, 1.98 V, 85 C), slow_hot (ss, 1.62 V, 85 C) and fast_cold
-(ff, 1.98 V, -40 C).
+a clean clone of commit @COMMIT@, with the kit reached through a
+`PDK_ROOT` other than its install path. @VERDICT@ All five analog blocks
+(detector, ladder, preamp, latch and bias) are drawn, and every bench
+simulates their netlists as extracted from the layout (capacitance only).
+Only the wire loads between the blocks in `netlist/channel.spice` remain
+estimates. Rows without a named corner run at five corners: tt, slow (ss,
+1.62 V, -40 C), fast (ff, 1.98 V, 85 C), slow_hot (ss, 1.62 V, 85 C) and
+fast_cold (ff, 1.98 V, -40 C).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Wrong decisions of the whole channel | 0 | 0 | every corner |
 | Wrong decisions at 1.5 and 0.5 band edges, both ranges | 0 | 0 | every corner |
-| Upper threshold error, 3 sigma of 30 samples | ±5 mV | -3.12 mV | tt |
-| Lower threshold error, 3 sigma of 30 samples | ±5 mV | -3.54 mV | slow |
-| Input-referred noise at `vdet` (estimate from `.noise`) | 0.6 mV (stretch 0.3 mV) | 0.227 mV | tt |
-| Detector settling after a 6 dB step up, and down | 60 ns | 45.1 ns, 50.2 ns | slow |
-| Power | 0.8 mW | 0.299 mW | tt |
-| Bias start-up | 10 µs | 1.48 µs | slow |
+| Upper threshold error, 3 sigma of 30 samples | ±5 mV | -3.33 mV | tt |
+| Lower threshold error, 3 sigma of 30 samples | ±5 mV | -2.76 mV | slow |
+| Wide upper and lower threshold errors, 3 sigma of 30 samples (own rows) | ±5 mV | -3.66 mV, -3.33 mV | slow |
+| Systematic threshold error, no mismatch, ±10 mV range (own row) | ±0.3 mV | -0.24 mV | tt |
+| Clock kick on `vdet` or `vband`, peak (own row) | 5 mV | 1.05 mV | fast_cold |
+| Clock kick left 12.5 ns after an edge (own row) | 0.1 mV | 0.110 mV, open | fast_cold |
+| Input-referred noise at `vdet` (estimate from `.noise`) | 0.6 mV (stretch 0.3 mV) | 0.141 mV at tt and slow, 0.176 mV at all five | slow, fast |
+| Detector settling after a 6 dB step up, and down | 60 ns | 47.1 ns, 52.6 ns | slow |
+| Detector shift from 290 ns to 15 µs after a step up (own row) | ±2 mV | -1.16 mV | tt |
+| Power | 0.8 mW | 0.422 mW | tt |
+| Preamp gain from `vdet`, drawn preamp | 9 | 33.0 | slow |
+| Bias start-up | 10 µs | 2.53 µs | slow |
 | Bias loop gain | -3 dB | -7.56 dB | slow |
-| Model against transistor thresholds | 1.5 mV | 1.33 mV | fast_cold |
+| Model against transistor thresholds | 1.5 mV | 0.53 mV | slow_hot |
 | Full-scale 127-code slew to lock (model) | 104 µs | 102.45 µs | every corner |
 | Closed loop on transistors from 1.5 dB above (own row) | 0 failures | 0 (lock after 40 cycles, code 60) | every corner |
 | Tracker bench failures, reset unknowns | 0, 0 | 0, 0 | RTL |
 | Tracker flow: violations, setup and hold slack at slow and fast, 5 % derate | 0, ≥ 0, ≥ 0 | 0, 26.84 ns, 0.158 ns | routed layout |
+| Latch nodes beyond the rails (own row) | 0.2 V | 0.306 V, open | fast |
 
-The CI run took 8069 s of single-thread simulation in 129 runs of the
-channel configuration. The `loop` runs are the longest, 419 to 446 s each.
-
-The planted faults are `no_startup` (the bias loses its start-up, caught by
-`startup`), `half_hold_sink` (the detector's hold-cap sink drawn with 8
-fingers instead of 16, caught by `settle_fall` at slow, 72.0 ns against 60
-ns), `tap_slip` (the ladder script takes the TAP4 tap one unit low, caught
-by LVS) and `tracker_rail_lock` (the tracker clears `lock` only when the
-code moves, caught by `logic_bench` with 19 failures). `half_hold_sink` is
-the one that moves a figure of the model: at tt the `model` bench reads a
-fall slew of 2.96 mV/ns (`model.fall_slew_v_ns`) against 4.19 mV/ns, a 29 %
-drop, and a detector level at 200 mV peak (`model.detector_level_v`) of
-0.928 V against 0.898 V, 30 mV higher, from `signoff sim` runs of that bench
-on a patched copy and on the tree.
-
-Still open, and listed in `signoff/pending`:
-
-- the preamp gain of 7.4 to 8 against its budget of 9, after three
-  recorded attempts;
-- the design budget of \|mean\| + 3.63 sigma ≤ 4 mV on the lower threshold
-  at slow (4.14 mV over 30 samples, 4.06 mV over 300), after six recorded
-  attempts;
-- five more budgets of the plan, missed with every row still met: the
-  systematic threshold error (0.83 mV against 0.3 mV), the ripple at `vdet`
-  before a decision (1.66 mV against 1 mV), the detector settling at slow
-  (50.2 ns against 40 ns), the input-pair Vds at 1.62 V and 85 C (0.077 V
-  against 0.15 V) and the latch's noise share (0.141 mV against 0.1 mV);
-  and the model's slew of 102.45 µs against the plan's 1024 cycles of
-  102.4 µs, the extra being the first decision's latency. These figures
-  come from the CI run of d3a8e2a (the systematic error from `make
-  thresholds-vref`), with the preamp, latch and ladder extracted and the
-  detector and bias as schematics. No attempt is
-  recorded against these five and the slew yet, except the kickback
-  attempts that also serve the systematic error.
-
-The closed-loop records, from 1.5 dB below and from 1 µs and 100 µs supply
-ramps at tt, slow and fast (`make loop-records`, in `doc/sweeps.rst`), all
-lock with no failure.
-The 100 µs ramp ran through only at a 200 ps largest step, on a delayed
-breakpoint grid; the design notes give the runs that stopped.
+What is still open is listed, with its best figure and run, in
+`signoff/pending`, which CI prints.
 
 ## Set-up
 
