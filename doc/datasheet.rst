@@ -292,7 +292,8 @@ project. Each must turn a passing row into a failing one.
      - Slip
      - Caught by
    * - ``no_startup``
-     - the bias loses its start-up circuit
+     - the bias loses its start-up circuit, in the schematic and in the
+       layout alike
      - ``startup``
    * - ``half_hold_sink``
      - the detector's hold sink given 8 fingers instead of 16, in the

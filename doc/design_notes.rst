@@ -394,6 +394,17 @@ Runs that stopped once and passed when repeated
    failed run is never counted as a figure, so either would fail CI rather
    than pass it.
 
+Planted faults on drawn cells
+   Once the detector and the bias were drawn, the channel benches
+   simulate them as extracted, so a fault that patched only a schematic
+   left the simulated circuit as it was. ``half_hold_sink`` and
+   ``no_startup`` now make the same slip in the layout script too, and
+   each is built with ``make netlist layout``. The clean-clone run of
+   be25c86 showed it: the old ``no_startup`` patch no longer applied to
+   the bias schematic, and with its schematic part alone ``startup`` still
+   passed at tt. With both parts the patched bias passes DRC and LVS, and
+   ``startup`` at tt reads 1 nA and prints no start-up time.
+
 Second transient in a co-simulated deck
    With the tracker in Icarus through ``d_cosim``, a second ``tran`` in the
    same ngspice process hangs. ``loop`` therefore calibrates the reference

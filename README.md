@@ -42,8 +42,17 @@ datasheet, `doc/datasheet.rst`, describes its use and gives every figure.
 The datasheet (`doc/datasheet.rst`) lists every row with its worst figure,
 where it was met and what it was simulated on. Its table comes from the
 whole sign-off, `signoff run` on every configuration as `.ci/run` ran it on
-a clean clone of commit @COMMIT@, with the kit reached through a
-`PDK_ROOT` other than its install path. @VERDICT@ All five analog blocks
+a clean clone of commit be25c86, with the kit reached through a
+`PDK_ROOT` other than its install path. It ended SIGNOFF PASS on the preamp, ladder, detector and
+bias configurations, SIGNOFF OPEN on the latch (its rail row, pending), and
+SIGNOFF FAIL on the channel for two items that later commits close: the
+kick residue at fast and fast_cold (0.110 mV against 0.1 mV, now pending
+with its attempts) and the `no_startup` fault, whose patch no longer applied
+to the bias schematic (it now patches the schematic and the layout, checked
+by a `signoff sim` of `startup` on a patched copy). The channel's 131 runs
+took 20304 s of single-thread run time, measured per run while up to eight
+ran at once beside other simulations, against the 8069 s of the previous
+design; the wall time and CPU time are in the pending list (`ci_time`). All five analog blocks
 (detector, ladder, preamp, latch and bias) are drawn, and every bench
 simulates their netlists as extracted from the layout (capacitance only).
 Only the wire loads between the blocks in `netlist/channel.spice` remain
