@@ -377,8 +377,11 @@ Settling against a near final value
    A long case now reads the shift from 290 ns to 15 µs after a step up
    (``settle_long_shift``). At a 50 ps largest step that run did not finish
    within 30 minutes on the extracted detector, so the row runs at 100 ps,
-   at tt and slow. On the first-stage preamp at tt the shift read -1.08 mV
-   at 100 ps and -1.35 mV at 50 ps, both within the 2 mV row.
+   at tt and slow. The figure depends on the time step: on the
+   single-stage preamp at tt it read +1.59 mV at 250 ps, -1.04 to -1.08 mV
+   at 100 ps, -0.80 to -1.35 mV at 50 ps and -0.43 mV at 25 ps, so it
+   carries about ±0.5 mV of numerical uncertainty and the step must not be
+   coarsened.
 
 Startup times read on the run's own time points
    ``startup`` reads the supply and current crossings on the transient's
