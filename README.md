@@ -52,7 +52,9 @@ to the bias schematic (it now patches the schematic and the layout, checked
 by a `signoff sim` of `startup` on a patched copy). The channel's 131 runs
 took 20304 s of single-thread run time, measured per run while up to eight
 ran at once beside other simulations, against the 8069 s of the previous
-design; the wall time and CPU time are in the pending list (`ci_time`). All five analog blocks
+design. All 96 tests passed. The run took 4070 s of wall time and
+346 minutes of CPU, against the 30 minutes and 200 CPU minutes aimed at
+(pending, `ci_time`). All five analog blocks
 (detector, ladder, preamp, latch and bias) are drawn, and every bench
 simulates their netlists as extracted from the layout (capacitance only).
 Only the wire loads between the blocks in `netlist/channel.spice` remain
