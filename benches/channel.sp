@@ -10,9 +10,15 @@
 * Cases of 300 ns, three clock cycles each: IF peak amplitude and range
 * 1 200 mV narrow (hold), 2 100 mV narrow (down), 3 400 mV narrow (up), 4 no IF narrow (down),
 * 5 200 mV wide (hold), 6 100 mV wide (down), 7 400 mV wide (up)
-* Largest time step: 50 ps follows the 500 MHz IF and resolves a latch decision at ff, 1.98 V, -40 C
-.param maxstep=50p
+* Time steps: largest step of the seven cases, and the spacing of the breakpoints after each
+* rising clock edge, which resolve each latch decision as in the loop bench. The calibration run,
+* where the kick and the ripple are read, keeps a 50 ps step.
+.param maxstep=100p brkstep=100p
 .csparam maxstep={maxstep}
+
+* Solve with KLU, as the settle bench does: at tt the run took 203 s against 236 s, with the same
+* decisions, kick and power
+.options klu
 .param vref_set=0.9
 .param calibrate=0
 
@@ -38,6 +44,9 @@ Vclk clk_in 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 xclk clk_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_2
 
 xchannel vdd 0 if_in vref clk wide up down ready channel
+
+* Force fine steps through each decision
+.include benches/fixtures/breakpoints.sp
 
 * Tracker inputs, a kit gate on each output, on the bench supply
 xload_up up 0 0 vdd_bench vdd_bench up_load sky130_fd_sc_hd__inv_2
@@ -127,6 +136,25 @@ let kick_residue_mv = 1000*kick_residue
 echo "kick_peak_mv = $&kick_peak_mv"
 echo "kick_residue_mv = $&kick_residue_mv"
 
+* Measure ripple at 200 mV peak before a decision, and the clock kick over a cycle
+* The IF ripple is taken over the 20 ns before the rising clock edge, where the latches sample.
+let ripple_low = -1
+let ripple_high = -1
+let kick_low = -1
+let kick_high = -1
+meas tran ripple_low min v(xchannel.vdet) from=230n to=249.5n
+meas tran ripple_high max v(xchannel.vdet) from=230n to=249.5n
+meas tran kick_low min v(xchannel.vdet) from=200n to=300n
+meas tran kick_high max v(xchannel.vdet) from=200n to=300n
+if ripple_low lt 0 or ripple_high lt 0 or kick_low lt 0 or kick_high lt 0
+  echo "channel: ripple not measured"
+  quit 1
+end
+let ripple = 1000*(ripple_high - ripple_low)
+let kick = 1000*(kick_high - kick_low)
+echo "ripple_mv = $&ripple"
+echo "kick_mv = $&kick"
+
 * Run the seven cases with the reference at that level
 alterparam calibrate=0
 alterparam vref_set = $level
@@ -165,28 +193,15 @@ while number lt 7
   let number = number + 1
 end
 
-* Measure ripple at 200 mV peak before a decision, the clock kick over a cycle, and the power
-* The IF ripple is taken over the 20 ns before the rising clock edge, where the latches sample.
-let ripple_low = -1
-let ripple_high = -1
-let kick_low = -1
-let kick_high = -1
+* Measure the power
 let current = 1
-meas tran ripple_low min v(xchannel.vdet) from=230n to=249.5n
-meas tran ripple_high max v(xchannel.vdet) from=230n to=249.5n
-meas tran kick_low min v(xchannel.vdet) from=200n to=300n
-meas tran kick_high max v(xchannel.vdet) from=200n to=300n
 meas tran current avg i(Vdd) from=100n to=2100n
-if missing gt 0 or ripple_low lt 0 or ripple_high lt 0 or kick_low lt 0 or kick_high lt 0 or current gt 0
-  echo "channel: $&missing decisions unread, or ripple or current not measured"
+if missing gt 0 or current gt 0
+  echo "channel: $&missing decisions unread, or current not measured"
   quit 1
 end
-let ripple = 1000*(ripple_high - ripple_low)
-let kick = 1000*(kick_high - kick_low)
 let power = -1000*current*mean(v(vdd))
 echo "errors = $&errors"
-echo "ripple_mv = $&ripple"
-echo "kick_mv = $&kick"
 echo "power_mw = $&power"
 
 .endc

@@ -8,7 +8,9 @@
 
 * Band and test levels, in band edges from vref
 * Time steps: largest step, and the spacing of the breakpoints after each rising clock edge
-.param maxstep=0.5n brkstep=100p
+* Each level is held, so a 2 ns step outside the breakpoint grid decides as 0.5 ns did (slow_hot
+* and fast_cold, both ranges: no error, and the same pair Vds and output common mode to 1 uV).
+.param maxstep=2n brkstep=100p
 .csparam maxstep={maxstep}
 .param vref_set=0.9
 .param band={vref_set*(1 + 3*wide)/90}

@@ -20,6 +20,11 @@
 * The record of the 100 us ramp delays the breakpoint grid by grid_delay (see the design notes).
 .options xtrtol=7
 .csparam maxstep={maxstep}
+
+* Solve with KLU, as the settle bench does: at tt, as extracted, the run took 365 s against 474 s,
+* locked at the same edge, and read the level at lock 1 uV apart.
+.options klu
+
 .param vref_set=0.9
 .param offset_db={case == 1 ? -1.5 : 1.5}
 .param ramp={case == 2 ? 1u : (case == 3 ? 100u : 0)}

@@ -10,7 +10,9 @@
 .param vref_set=0.9
 
 * Time steps: largest step, and the spacing of the breakpoints after each rising clock edge
-.param maxstep=0.5n brkstep=100p
+* The level is held between decisions, so a 2 ns step outside the breakpoint grid decides as 0.5 ns
+* did (tt, no mismatch: the same four thresholds to 1 uV) in 0.7 of the time.
+.param maxstep=2n brkstep=100p
 .csparam maxstep={maxstep}
 
 * Supply and reference source
@@ -102,15 +104,20 @@ alter Vwide dc = $supply
 * Search each threshold by bisection, one decision a cycle, in one transient
 * The level for the decision at 50 ns + k*100 ns is set as the one before is read, 48 ns ahead.
 * The first decision after the operating point is not judged, so the run starts one cycle early.
-* Each search first checks that 10 mV either side of the static crossing decides oppositely,
-* then halves the 20 mV bracket eight times, to 0.08 mV. The narrow range is searched first.
+* Each search first checks that 1.25 mV either side of the static crossing decides oppositely,
+* then halves the 2.5 mV bracket five times, to 0.08 mV. The static crossing already holds the
+* preamp's offset; what the latch and the kick add was at most 0.12 mV in the 62 runs of the
+* clean-clone CI of be25c86. The narrow range is searched first.
+* The first 10 mV steps of the old 20 mV bracket moved later decisions: in the second tt
+* sample it read the lower thresholds 0.16 mV above this search and a search that holds each
+* level for three cycles, which agree to one step.
 * The band takes several cycles to settle after wide rises (switching.band_residual_edges), so
 * wide rises 2 ns before the falling clock edge after the last narrow decision and the wide
 * searches start three decisions later.
-let first_level = $upper_x - 10m
+let first_level = $upper_x - 1.25m
 alter Vsweep dc = $&first_level
 stop when time = 198n
-tran 0.1n 4400n 0 $&maxstep
+tran 0.1n 3200n 0 $&maxstep
 compose centres values $upper_x $lower_x $wide_upper_x $wide_lower_x
 compose senses values 1 (-1) 1 (-1)
 let half = mean(v(vdd))/2
@@ -121,10 +128,10 @@ let failed = 0
 while search lt 4
   let centre = centres[search]
   let sense = senses[search]
-  let low = centre - 10m*sense
-  let high = centre + 10m*sense
+  let low = centre - 1.25m*sense
+  let high = centre + 1.25m*sense
   let step = 0
-  while step lt 10
+  while step lt 7
 
     * Read this cycle's decision at the stop
     let last = length(time) - 1
@@ -159,8 +166,8 @@ while search lt 4
       let next = high
     end
     let cycle = cycle + 1
-    if step eq 9 and search lt 3
-      let next = centres[search + 1] - 10m*senses[search + 1]
+    if step eq 6 and search lt 3
+      let next = centres[search + 1] - 1.25m*senses[search + 1]
       if search eq 1
         alter Vwide dc = 0
         let cycle = cycle + 3
@@ -169,7 +176,7 @@ while search lt 4
     let trips[search] = (low + high)/2
     let stop_time = 98n + cycle*100n
     alter Vsweep dc = $&next
-    if search lt 3 or step lt 9
+    if search lt 3 or step lt 6
       stop when time = $&stop_time
       resume
     end

@@ -298,7 +298,8 @@ project. Each must turn a passing row into a failing one.
    * - ``half_hold_sink``
      - the detector's hold sink given 8 fingers instead of 16, in the
        schematic and in the layout alike
-     - ``settle_fall`` at slow
+     - ``fall`` of ``signoff/detector.toml`` (the detector alone after a
+       step down) at slow and tt
    * - ``tap_slip``
      - the ladder's TAP4 tap taken one unit low in the layout
      - LVS of ``signoff/ladder.toml``

@@ -374,14 +374,23 @@ Settling against a near final value
    ``settle`` takes the final value 290 to 300 ns after each step, so a
    drift slower than that is not counted. The detector's 3 µs gate corner
    keeps its drift after a step under 0.5 mV, which is inside the 2 mV band.
-   A long case now reads the shift from 290 ns to 15 µs after a step up
-   (``settle_long_shift``). At a 50 ps largest step that run did not finish
-   within 30 minutes on the extracted detector, so the row runs at 100 ps,
-   at tt and slow. The figure depends on the time step: on the
-   single-stage preamp at tt it read +1.59 mV at 250 ps, -1.04 to -1.08 mV
-   at 100 ps, -0.80 to -1.35 mV at 50 ps and -0.43 mV at 25 ps, so it
-   carries about ±0.5 mV of numerical uncertainty and the step must not be
-   coarsened.
+   A long case read the shift from 290 ns to 15 µs after a step up
+   (``settle_long_shift``) in the whole channel. At a 50 ps largest step
+   that run did not finish within 30 minutes, so it ran at 100 ps, at tt
+   and slow, in 15 minutes a run. The figure depends on the time step more
+   than the level does. At tt, all five blocks extracted, period averages
+   of vdet gave -1.16 mV at 100 ps, +1.18 mV at 200 ps and -1.45 mV at
+   400 ps (trapezoidal), and -1.24, -0.91 and +1.63 mV at 50, 100 and
+   200 ps (Gear). A step that divides the 2 ns carrier period ten times
+   reads a level 1.5 to 2.5 mV off the others. The row now reads the
+   ``drift`` bench, the extracted detector and bias alone with the preamp
+   gates as a 1.8 pF load. At tt it read -0.97, -1.32 and -0.91 mV at
+   100, 50 and 25 ps with the default solver, and -1.14 mV at 100 ps with
+   KLU, as the bench runs (-0.86 mV at slow). Its 100 ps run takes 6
+   minutes. The channel's clock kick is the same before and after the
+   step, so it drops out of the shift; at 100 ps the detector alone and
+   the whole channel read -1.14 and -1.16 mV. The figure carries about
+   ±0.4 mV of numerical uncertainty, and the step must not be coarsened.
 
 Startup times read on the run's own time points
    ``startup`` reads the supply and current crossings on the transient's
@@ -407,6 +416,47 @@ Planted faults on drawn cells
    the bias schematic, and with its schematic part alone ``startup`` still
    passed at tt. With both parts the patched bias passes DRC and LVS, and
    ``startup`` at tt reads 1 nA and prints no start-up time.
+
+CI over its time
+   The clean-clone CI of be25c86 took 68 minutes and 346 CPU minutes
+   against 30 and 200. Run alone on an idle machine, or eight at a time,
+   a threshold sample took 77 s against 110 to 164 s in that CI, where
+   other simulations ran beside it; the channel, the loop and the long
+   settling case took 400, 474 and 969 s at tt. The rest came from steps
+   finer than the figures need, a search longer than its offsets need,
+   and configurations signed off one after another. The fixes, each
+   checked against the run before it on the same extracted cells:
+
+   - ``thresholds`` and ``decide`` hold each level between decisions, so
+     they step 2 ns outside the breakpoint grid (0.5 ns before): the same
+     decisions and figures to 1 µV, in 0.7 of the time.
+   - ``thresholds`` brackets each search ±1.25 mV about the static
+     crossing instead of ±10 mV, with five halvings to the same 0.08 mV,
+     so a sample takes 31 decisions instead of 43 and 42 s of CPU. The
+     latch and the kick had moved a trip at most 0.12 mV from the static
+     crossing in that CI's 62 runs. The wide bracket's first 10 mV steps
+     had moved later decisions: in the second tt sample the old search
+     read the lower thresholds 0.16 mV above the new one, and a search
+     that holds each level for three cycles agreed with the new one to a
+     step. Searching both thresholds of a range at once, through a source
+     in series with each preamp's input, took 28 s but put both preamps at
+     their trips at once, which the channel never does, so it was not
+     kept.
+   - ``channel`` runs its seven cases at 100 ps with the decision
+     breakpoint grid of the loop bench, and reads the kick, the ripple
+     and the kick over a cycle in its 50 ps calibration run. ``settle``
+     runs at 100 ps: at slow its times were 47.15 and 52.63 ns against
+     47.05 and 52.62 ns at 50 ps.
+   - ``loop`` and ``channel`` solve with KLU: 365 s against 474 s and
+     203 s against 236 s at tt, with the same lock, decisions and kick.
+   - The long settling case is the ``drift`` bench (see "Settling against
+     a near final value").
+   - ``half_hold_sink`` is caught by the detector's own ``detector_step``
+     bench, the detector and bias alone, in 20 s a run: the fault reads
+     83.7 ns at slow against 58.5 ns as drawn (row ``fall``, 60 ns). In
+     the channel it needed the 6-minute ``settle`` run after the rebuild.
+   - ``.ci/run`` signs off the six configurations at once and runs the
+     tests beside them at a lower priority.
 
 Second transient in a co-simulated deck
    With the tracker in Icarus through ``d_cosim``, a second ``tran`` in the

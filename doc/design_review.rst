@@ -102,7 +102,8 @@ this project.
        every corner and takes its parameters from the blocks alone.
      - ``model_agreement`` at every corner. The planted fault
        ``half_hold_sink`` (the detector's hold sink at half width) moves the
-       model's fall slew and level and is caught by ``settle_fall``.
+       model's fall slew and level and is caught by ``fall`` of
+       ``signoff/detector.toml``, the detector alone after a step down.
    * - 9
      - Noise taken with the preamps balanced reads 1.4 to 1.8 times low,
        because the pairs sit 10 or 40 mV off balance at the band edges.
@@ -116,7 +117,8 @@ this project.
      - moderate
      - A table of runs and CPU time for each bench, a search-based threshold
        bench, faults aimed at short rows.
-     - ``.ci/run`` prints each run's CPU time and the total wall time.
+     - ``.ci/run`` prints each run's time, each configuration's CPU time
+       and the total wall time.
    * - 11
      - No row checks ``ready``. At ss and -40 C the PTAT current is 78 % of
        its 27 C value, so a current-good trip at 70 % that rises 15 % at cold
@@ -251,9 +253,11 @@ this project.
        detector's gate bias corner is near 3 µs, and the loop ran only 1 µs
        past lock.
      - serious
-     - A long case reads the final value at least 15 µs after the step.
-       The loop runs 10 µs past lock.
-     - ``settle`` (``settle_long_shift`` within ±2 mV, a row of the
+     - The ``drift`` bench reads the final value 15.09 µs after a step up,
+       on the detector and bias alone with the preamp gates as load; the
+       whole channel read the same shift within its numerical spread in
+       2.5 times the time (design notes). The loop runs 10 µs past lock.
+     - ``drift`` (``settle_long_shift`` within ±2 mV, a row of the
        project's own at tt and slow); ``loop``, whose CI row stops 1 µs past
        lock while ``make loop-records`` runs 10 µs past it.
    * - 24

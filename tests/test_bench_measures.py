@@ -79,7 +79,7 @@ def test_thresholds_known_offsets(tmp_path, preamp_offset, latch_offset):
     assert figures["wide_lower_dynamic_mv"] == pytest.approx(-dynamic, abs=0.06)
 
 
-# Print no error when the latch offset puts the trip outside the 20 mV window
+# Print no error when the latch offset puts the trip outside the 2.5 mV bracket
 def test_thresholds_unbracketed_trip_fails(tmp_path):
     code, figures = run_deck(tmp_path, "thresholds",
                              {"preamp_offset": 0, "latch_offset": 100e-3})
@@ -305,17 +305,16 @@ def test_settle_slow_fall_unmeasured(tmp_path):
 
 # Read the shift of vdet from 290 ns to 15.09 us after the long step, either way
 @pytest.mark.parametrize("drift", [2e-3, -1.5e-3])
-def test_settle_long_shift(tmp_path, drift):
-    code, figures = run_deck(tmp_path, "settle", {"case": 1, "detector_drift": drift})
+def test_drift_long_shift(tmp_path, drift):
+    code, figures = run_deck(tmp_path, "drift", {"detector_drift": drift})
     assert code == 0
-    expected = 1000 * drift * (math.exp(-0.29 / 3) - math.exp(-15.09 / 3))
+    expected = 1000 * drift * (math.exp(-0.289 / 3) - math.exp(-15.089 / 3))
     assert figures["long_shift_mv"] == pytest.approx(expected, abs=0.03)
-    assert "rise_ns" not in figures
 
 
 # Refuse a long step that the detector does not follow
-def test_settle_long_flat_detector_fails(tmp_path):
-    code, figures = run_deck(tmp_path, "settle", {"case": 1, "detector_slope": 0})
+def test_drift_flat_detector_fails(tmp_path):
+    code, figures = run_deck(tmp_path, "drift", {"detector_slope": 0})
     assert code != 0
     assert "long_shift_mv" not in figures
 
@@ -401,8 +400,9 @@ def tracker_vvp(tmp_path):
 # Step the code down to the first one inside the band, then lock after eight holds
 # From 1.5 dB above, a detector of 1 V/V leaves 37.7 mV to lose in steps of 0.25 dB:
 # code 60 is still 11.8 mV above, code 59 is 5.9 mV above and inside the 10 mV band.
+# The run stops 1 us past lock, as the CI row does.
 def test_loop_locks_known_code(tmp_path):
-    code, figures = run_deck(tmp_path, "loop", {}, replace=(COSIM, tracker_vvp(tmp_path)))
+    code, figures = run_deck(tmp_path, "loop", {"past_lock": "1u"}, replace=(COSIM, tracker_vvp(tmp_path)))
     assert code == 0
     assert figures["failures"] == 0
     assert figures["final_code"] == 59
@@ -412,7 +412,37 @@ def test_loop_locks_known_code(tmp_path):
 
 # Count a loop that never locks, with an offset that calls every level too strong
 def test_loop_counts_missing_lock(tmp_path):
-    code, figures = run_deck(tmp_path, "loop", {"preamp_offset": 0.05}, replace=(COSIM, tracker_vvp(tmp_path)))
+    code, figures = run_deck(tmp_path, "loop", {"preamp_offset": 0.05, "past_lock": "1u"},
+                             replace=(COSIM, tracker_vvp(tmp_path)))
     assert code == 0
     assert figures["failures"] >= 1
     assert "cycles_to_lock" not in figures
+
+
+def two_pole_settle_ns(tau_ns, step_mv=100, band_mv=2, load_ns=1.825):
+    """Time for a stub detector step through the stub's 1 kohm and the 1.825 pF load to 2 mV."""
+    def error(t):
+        return step_mv * (tau_ns * math.exp(-t / tau_ns) - load_ns * math.exp(-t / load_ns)) / (tau_ns - load_ns)
+    low, high = 0.0, 20 * tau_ns
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if error(middle) > band_mv else (low, middle)
+    return low
+
+
+# Time both steps of the detector alone to 2 mV of their settled levels, either way round
+@pytest.mark.parametrize("rise_tau, fall_tau", [(8e-9, 14e-9), (14e-9, 8e-9)])
+def test_detector_step_known_time_constants(tmp_path, rise_tau, fall_tau):
+    code, figures = run_deck(tmp_path, "detector_step", {"rise_tau": rise_tau, "fall_tau": fall_tau})
+    assert code == 0
+    assert figures["step_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["rise_ns"] == pytest.approx(two_pole_settle_ns(1e9 * rise_tau), abs=0.5)
+    assert figures["fall_ns"] == pytest.approx(two_pole_settle_ns(1e9 * fall_tau), abs=0.5)
+
+
+# Refuse a detector that does not follow the steps, or one still moving at the end of a window
+@pytest.mark.parametrize("params", [{"detector_slope": 0}, {"fall_tau": 80e-9}])
+def test_detector_step_refuses(tmp_path, params):
+    code, figures = run_deck(tmp_path, "detector_step", params)
+    assert code != 0
+    assert "fall_ns" not in figures

@@ -7,7 +7,9 @@
 .param vref_set=0.9
 
 * Time steps: largest step, and the spacing of the breakpoints after each rising clock edge
-.param maxstep=0.5n brkstep=100p
+* The level is held between decisions, so a 2 ns step outside the breakpoint grid decides as
+* 0.5 ns did, as in the thresholds bench.
+.param maxstep=2n brkstep=100p
 .csparam maxstep={maxstep}
 
 * Supply and reference source

@@ -126,7 +126,8 @@ OpenROAD flow into `build/flow/`.
 | `decide` | bias, ladder, preamps and latches at 1.5 and 0.5 band edges | `decide` |
 | `thresholds` | a bisection of all four thresholds, 30 mismatch samples, and a run without mismatch | `upper_threshold`, `lower_threshold`, `wide_upper_threshold`, `wide_lower_threshold`, `systematic_threshold`, `wide_systematic_threshold` |
 | `noise` | `.noise` at the four band edges and the detector point, and the latch window | `noise`, `noise_stretch`, `noise_corners`, `noise_corners_stretch` |
-| `settle` | the detector, loaded as in the channel, after 6 dB steps up and down, judged at the decision instants, and 15 µs after a step | `settle_rise`, `settle_fall`, `settle_long_shift` |
+| `settle` | the detector, loaded as in the channel, after 6 dB steps up and down, judged at the decision instants | `settle_rise`, `settle_fall` |
+| `drift` | the detector and bias alone, 15 µs after a 6 dB step up | `settle_long_shift` |
 | `startup` | the bias from 1 µs and 100 µs supply ramps | `startup` |
 | `bias_loop` | the bias loop broken at a gate, AC, on a copy of the cell with its extracted wire loads | `bias_loop` |
 | `switching` | decisions after a change of `wide` and a reference step | `band_switching` |
@@ -139,6 +140,7 @@ OpenROAD flow into `build/flow/`.
 | `latch_decision` | the drawn latch behind the preamp's output impedance (`signoff/latch.toml`) | `decision_time`, `beyond_rails` |
 | `ladder_ratio` | the drawn ladder's two taps (`signoff/ladder.toml`) | `narrow_ratio`, `wide_ratio` |
 | `detector_level` | the drawn detector at 200 mV peak, loaded as in the channel (`signoff/detector.toml`) | `level` |
+| `detector_step` | the drawn detector alone after 6 dB steps down and up, to 2 mV of each level (`signoff/detector.toml`) | `fall` |
 | `bias_current` | the drawn bias's `ib_upper` output after a supply ramp (`signoff/bias.toml`) | `upper_current` |
 
 The decks take the kit from `$PDK_ROOT` and include their shared fixtures
