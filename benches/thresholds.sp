@@ -54,50 +54,69 @@ op
 let source = v(vref_src)
 let pin = v(vref)
 let supply = v(vdd)
-let sweep_low = source - 0.03
-let sweep_high = source + 0.03
 set source = "$&source"
 set pin = "$&pin"
 set supply = "$&supply"
 
-* Find the static crossing of each preamp
-* Each point of the sweep needs gmin stepping, so the step is 1 mV; on the seven samples
-* compared, its interpolated crossings matched a 0.2 mV sweep to 1 uV.
-dc Vsweep $&sweep_low $&sweep_high 1m
-let upper_x = -1
-let lower_x = -1
-meas dc upper_x find v(vdet) when v(hi_p)=v(hi_n)
-meas dc lower_x find v(vdet) when v(lo_p)=v(lo_n)
-if upper_x lt -0.5 or lower_x lt -0.5
-  echo "thresholds: a preamp output never crosses zero"
-  quit 1
+* Find the static crossing of each preamp at each band edge, narrow range first
+* Each DC point needs gmin stepping, so each crossing takes four: the line through the preamp's
+* output at the ideal edge and 1 mV above it, then the line through 0.25 mV either side of that
+* estimate. The preamp is linear over several mV about its crossing; at tt, as extracted, the
+* crossings matched the interpolated crossings of a 1 mV sweep (see the design notes).
+foreach edge 91 89 94 86
+  if $edge gt 92 or $edge lt 88
+    alter Vwide dc = 0
+  else
+    alter Vwide dc = $supply
+  end
+  let ideal = $source*$edge/90
+  set estimate = "$&ideal"
+  foreach half 0.5m 0.25m
+    let from = $estimate - $half
+    let to = $estimate + $half
+    if $half gt 0.3m
+      let from = $estimate
+      let to = $estimate + 1m
+    end
+    let sweep_step = to - from
+    dc Vsweep $&from $&to $&sweep_step
+    if $edge gt 90
+      let out = v(hi_p) - v(hi_n)
+    else
+      let out = v(lo_p) - v(lo_n)
+    end
+    let level = v(vdet)
+    if length(out) lt 2
+      echo "thresholds: a crossing sweep at edge $edge has fewer than two points"
+      quit 1
+    end
+    let slope = (out[1] - out[0])/(level[1] - level[0])
+    if abs(slope) lt 1
+      echo "thresholds: the preamp output does not follow vdet at edge $edge"
+      quit 1
+    end
+    let crossing = level[0] - out[0]/slope
+    set estimate = "$&crossing"
+  end
+  let offset = $estimate - $source*$edge/90
+  if abs(offset) gt 10m
+    echo "thresholds: the crossing at edge $edge lies more than 10 mV from the band edge"
+    quit 1
+  end
+  if $edge eq 91
+    set upper_x = "$estimate"
+  end
+  if $edge eq 89
+    set lower_x = "$estimate"
+  end
+  if $edge eq 94
+    set wide_upper_x = "$estimate"
+  end
+  if $edge eq 86
+    set wide_lower_x = "$estimate"
+  end
 end
-set upper_x = "$&upper_x"
-set lower_x = "$&lower_x"
 echo "static crossings: upper $upper_x V, lower $lower_x V, pin at $pin V"
-
-* Find the wide range's crossings, 15 mV either side of each band edge
-alter Vwide dc = 0
-let sweep_low = $source*94/90 - 0.015
-let sweep_high = $source*94/90 + 0.015
-dc Vsweep $&sweep_low $&sweep_high 1m
-let wide_upper_x = -1
-meas dc wide_upper_x find v(vdet) when v(hi_p)=v(hi_n)
-if wide_upper_x lt -0.5
-  echo "thresholds: the upper preamp output never crosses zero in the wide range"
-  quit 1
-end
-set wide_upper_x = "$&wide_upper_x"
-let sweep_low = $source*86/90 - 0.015
-let sweep_high = $source*86/90 + 0.015
-dc Vsweep $&sweep_low $&sweep_high 1m
-let wide_lower_x = -1
-meas dc wide_lower_x find v(vdet) when v(lo_p)=v(lo_n)
-if wide_lower_x lt -0.5
-  echo "thresholds: the lower preamp output never crosses zero in the wide range"
-  quit 1
-end
-set wide_lower_x = "$&wide_lower_x"
 echo "static crossings, wide range: upper $wide_upper_x V, lower $wide_lower_x V"
 alter Vwide dc = $supply
 

@@ -345,6 +345,18 @@ Static sweep in gmin steps
    slow the crossings moved by at most 1 µV and the trips by 0.001 mV
    against that run, and a run takes about 55 s.
 
+   The gmin stepping comes from the HSPICE compatibility mode that the
+   kit's ngspice start-up file sets (``ngbehavior=hsa``) and that
+   ``signoff`` runs under. Run without it, the same deck needed gmin
+   stepping at 8 of its 123 DC points and took 7 s for them against 46 s,
+   and its whole run took 42 s of CPU against 117 s. The deck now finds
+   each crossing from four DC points, the line through the preamp's output
+   at the ideal edge and 1 mV above it and then the line through 0.25 mV
+   either side of that estimate. At tt and slow, with and without
+   mismatch (six runs, all five blocks extracted), the crossings matched
+   the 1 mV sweep's interpolated crossings of the CI run of c6e1f39 to
+   1 µV, and a sample took 65 s against 90 to 205 s in that run.
+
 A staircase source swept in DC
    A B-source's ``time`` is the swept value in a ``.dc`` sweep, so the
    threshold staircase put ``vdet`` at -2 kV. The staircase is gated off by a
@@ -457,6 +469,14 @@ CI over its time
      the channel it needed the 6-minute ``settle`` run after the rebuild.
    - ``.ci/run`` signs off the six configurations at once and runs the
      tests beside them at a lower priority.
+
+   The clean-clone CI of c6e1f39, with all of these but the four-point
+   crossings, took 2550 s of wall time and 306 CPU minutes, 284 of them
+   in the channel configuration. Its decks ran 1.3 to 2.7 times slower
+   than the timings above, which were taken without the kit's
+   compatibility mode (see "Static sweep in gmin steps"); the threshold
+   samples alone took 8400 s, of which the four-point crossings save
+   about half.
 
 Second transient in a co-simulated deck
    With the tracker in Icarus through ``d_cosim``, a second ``tran`` in the
