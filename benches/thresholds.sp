@@ -123,20 +123,19 @@ alter Vwide dc = $supply
 * Search each threshold by bisection, one decision a cycle, in one transient
 * The level for the decision at 50 ns + k*100 ns is set as the one before is read, 48 ns ahead.
 * The first decision after the operating point is not judged, so the run starts one cycle early.
-* Each search first checks that 1.25 mV either side of the static crossing decides oppositely,
-* then halves the 2.5 mV bracket five times, to 0.08 mV. The static crossing already holds the
-* preamp's offset; what the latch and the kick add was at most 0.12 mV in the 62 runs of the
-* clean-clone CI of be25c86. The narrow range is searched first.
-* The first 10 mV steps of the old 20 mV bracket moved later decisions: in the second tt
-* sample it read the lower thresholds 0.16 mV above this search and a search that holds each
-* level for three cycles, which agree to one step.
+* Each search halves a 2.5 mV bracket about the static crossing five times, to 0.08 mV. The static
+* crossing already holds the preamp's offset; what the latch and the kick add was at most 0.12 mV
+* in the 62 runs of the clean-clone CI of be25c86. A search whose bracket never moved at one end
+* may have a trip outside it, and fails. The narrow range is searched first.
+* Larger first steps moved later decisions: in the second tt sample a 20 mV bracket read the
+* lower thresholds 0.16 mV above this search and a search that holds each level for three
+* cycles, which agree to one step.
 * The band takes several cycles to settle after wide rises (switching.band_residual_edges), so
 * wide rises 2 ns before the falling clock edge after the last narrow decision and the wide
 * searches start three decisions later.
-let first_level = $upper_x - 1.25m
-alter Vsweep dc = $&first_level
+alter Vsweep dc = $upper_x
 stop when time = 198n
-tran 0.1n 3200n 0 $&maxstep
+tran 0.1n 2400n 0 $&maxstep
 compose centres values $upper_x $lower_x $wide_upper_x $wide_lower_x
 compose senses values 1 (-1) 1 (-1)
 let half = mean(v(vdd))/2
@@ -150,7 +149,7 @@ while search lt 4
   let low = centre - 1.25m*sense
   let high = centre + 1.25m*sense
   let step = 0
-  while step lt 7
+  while step lt 5
 
     * Read this cycle's decision at the stop
     let last = length(time) - 1
@@ -164,29 +163,18 @@ while search lt 4
       let fired = v(down)[last] gt half
     end
 
-    * Check the bracket, then bisect
-    if step eq 0 and fired
-      let failed = 1
-    end
-    if step eq 1 and fired eq 0
-      let failed = 1
-    end
-    if step gt 1
-      if fired
-        let high = (low + high)/2
-      else
-        let low = (low + high)/2
-      end
+    * Bisect
+    if fired
+      let high = (low + high)/2
+    else
+      let low = (low + high)/2
     end
 
     * Set the next level, and the range before the first wide search
     let next = (low + high)/2
-    if step eq 0
-      let next = high
-    end
     let cycle = cycle + 1
-    if step eq 6 and search lt 3
-      let next = centres[search + 1] - 1.25m*senses[search + 1]
+    if step eq 4 and search lt 3
+      let next = centres[search + 1]
       if search eq 1
         alter Vwide dc = 0
         let cycle = cycle + 3
@@ -195,16 +183,21 @@ while search lt 4
     let trips[search] = (low + high)/2
     let stop_time = 98n + cycle*100n
     alter Vsweep dc = $&next
-    if search lt 3 or step lt 6
+    if search lt 3 or step lt 4
       stop when time = $&stop_time
       resume
     end
     let step = step + 1
   end
+
+  * Refuse a bracket that never moved at one end
+  if abs(low - (centre - 1.25m*sense)) lt 1u or abs(high - (centre + 1.25m*sense)) lt 1u
+    let failed = 1
+  end
   let search = search + 1
 end
 
-* Print errors only when both ends of each bracket decided oppositely
+* Print errors only when every bracket moved at both ends
 if failed
   echo "thresholds: a search did not bracket its threshold"
   quit 1

@@ -561,11 +561,14 @@ Second stage in the model
    (schematic second stage).
 
 Bracket of the model's transistor search
-   The ``model`` bench searches each transistor threshold within ±5 mV of
-   its ideal edge, where ``thresholds`` uses ±10 mV about the static
+   The ``model`` bench searched each transistor threshold within ±5 mV of
+   its ideal edge, where ``thresholds`` used ±10 mV about the static
    crossing. Narrowing the bracket from ±10 to ±5 mV moved the slow result
-   by 0.16 mV, two steps of the search, so the two benches can differ by
-   that much on the same threshold.
+   by 0.16 mV, two steps of the search: large first steps move later
+   decisions (see "CI over its time"). Both searches now halve a ±1.25 mV
+   bracket five times with no check decisions, ``thresholds`` about the
+   static crossing and ``model`` about the ideal edge, and each fails when
+   a bracket never moved at one end.
 
 Preamp transfer from a DC sweep
    A ``.dc`` sweep of the preamp took about 30 s, because the bias cell's

@@ -72,13 +72,15 @@ echo "trips: reference pin at $pin V"
 
 * Search each threshold by bisection, one decision a cycle, in one transient
 * Searches run upper and lower in the narrow range, then in the wide range after two
-* unjudged cycles that let the band settle. Each first checks that 5 mV either side of
-* the ideal edge decides oppositely, then halves the 10 mV bracket seven times.
+* unjudged cycles that let the band settle. Each halves a 2.5 mV bracket about the ideal edge
+* five times, to 0.08 mV; the trips lay within 0.12 mV of the ideal edges at every corner in the
+* clean-clone CI of c6e1f39. A search whose bracket never moved at one end may have a trip
+* outside it, and fails.
 * The level for the decision at 50 ns + k*100 ns is set as the one before is read, 48 ns ahead.
-let first_level = $pin*91/90 - 5m
+let first_level = $pin*91/90
 alter Vsweep dc = $&first_level
 stop when time = 198n
-tran 0.1n 4100n 0 $&maxstep
+tran 0.1n 2300n 0 $&maxstep
 compose edges values 1 (-1) 4 (-4)
 let half = $supply/2
 let cycle = 1
@@ -91,10 +93,10 @@ while search lt 4
   if edges[search] lt 0
     let sense = -1
   end
-  let low = centre - 5m*sense
-  let high = centre + 5m*sense
+  let low = centre - 1.25m*sense
+  let high = centre + 1.25m*sense
   let step = 0
-  while step lt 9
+  while step lt 5
 
     * Read this cycle's decision at the stop
     let last = length(time) - 1
@@ -108,52 +110,42 @@ while search lt 4
       let fired = v(down)[last] gt half
     end
 
-    * Check the bracket, then bisect
-    if step eq 0 and fired
-      let failed = 1
-      echo "trips: search $&search fired inside its bracket"
-    end
-    if step eq 1 and fired eq 0
-      let failed = 1
-      echo "trips: search $&search did not fire outside its bracket"
-    end
-    if step gt 1
-      if fired
-        let high = (low + high)/2
-      else
-        let low = (low + high)/2
-      end
+    * Bisect
+    if fired
+      let high = (low + high)/2
+    else
+      let low = (low + high)/2
     end
     let trips[search] = (low + high)/2
 
     * Set the next level, and switch to the wide range after the narrow searches
     let next = (low + high)/2
-    if step eq 0
-      let next = high
+    if step eq 4 and search lt 3
+      let next = $pin*(1 + edges[search + 1]/90)
     end
-    if step eq 8 and search lt 3
-      let next = $pin*(1 + edges[search + 1]/90) - 5m
-      if edges[search + 1] lt 0
-        let next = next + 10m
-      end
-    end
-    if step eq 8 and search eq 1
+    if step eq 4 and search eq 1
       alter Vwide dc = 0
       let cycle = cycle + 2
     end
     let cycle = cycle + 1
     let stop_time = 98n + cycle*100n
     alter Vsweep dc = $&next
-    if search lt 3 or step lt 8
+    if search lt 3 or step lt 4
       stop when time = $&stop_time
       resume
     end
     let step = step + 1
   end
+
+  * Refuse a bracket that never moved at one end
+  if abs(low - (centre - 1.25m*sense)) lt 1u or abs(high - (centre + 1.25m*sense)) lt 1u
+    let failed = 1
+    echo "trips: search $&search did not move one end of its bracket"
+  end
   let search = search + 1
 end
 
-* Print the thresholds only when both ends of each bracket decided oppositely
+* Print the thresholds only when every bracket moved at both ends
 if failed
   echo "trips: a search did not bracket its threshold"
   quit 1
