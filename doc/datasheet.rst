@@ -132,7 +132,7 @@ Performance
 
 The figures below come from the whole sign-off, ``signoff run`` on every
 configuration in ``signoff/``, as ``.ci/run`` ran it on a clean clone of
-commit be25c86. All five analog blocks are simulated as extracted from their
+commit 639c9b8. All five analog blocks are simulated as extracted from their
 layouts (capacitance only), and only the wire loads between them are
 estimates. Noise is an estimate from ``.noise``, because ngspice has no
 periodic noise analysis. The tracker's rows run once, and are listed at tt,
@@ -172,8 +172,10 @@ Thresholds and noise
 
 Each threshold is judged against the reference source as \|mean\| + 3 sigma
 of 30 fixed-seed mismatch samples, untrimmed, in the narrow range at tt and
-slow. Over the 300-sample runs of ``make mismatch300`` the spread is near
-0.9 mV sigma on both thresholds at both corners (``doc/sweeps.rst``). The
+slow. Over the 300-sample runs of ``make mismatch300``, recorded on the
+single-stage preamp and in the narrow range only, the spread was near
+0.9 mV sigma on both thresholds at both corners (``doc/sweeps.rst``); the
+target has not been rerun on this design. The
 thresholds bench prints the dynamic part of each mean, the trip less the
 preamp's static crossing. It is one step of the search (0.04 mV), because
 the preamp's second stage keeps the latch's clock kick off ``vdet`` and

@@ -443,17 +443,19 @@ CI over its time
      they step 2 ns outside the breakpoint grid (0.5 ns before): the same
      decisions and figures to 1 µV, in 0.7 of the time.
    - ``thresholds`` brackets each search ±1.25 mV about the static
-     crossing instead of ±10 mV, with five halvings to the same 0.08 mV,
-     so a sample takes 31 decisions instead of 43 and 42 s of CPU. The
-     latch and the kick had moved a trip at most 0.12 mV from the static
-     crossing in that CI's 62 runs. The wide bracket's first 10 mV steps
-     had moved later decisions: in the second tt sample the old search
-     read the lower thresholds 0.16 mV above the new one, and a search
-     that holds each level for three cycles agreed with the new one to a
-     step. Searching both thresholds of a range at once, through a source
-     in series with each preamp's input, took 28 s but put both preamps at
-     their trips at once, which the channel never does, so it was not
-     kept.
+     crossing instead of ±10 mV, with five halvings to the same 0.08 mV.
+     The latch and the kick had moved a trip at most 0.12 mV from the
+     static crossing in that CI's 62 runs. The wide bracket's first 10 mV
+     steps had moved later decisions: in the second tt sample the old
+     search read the lower thresholds 0.16 mV above the new one, and a
+     search that holds each level for three cycles agreed with the new
+     one to a step. The two check decisions at the ends of each bracket
+     then gave way to a test that each end moved, so a sample takes 23
+     decisions instead of 43; on six runs at tt and slow the results moved
+     by at most one step. Searching both thresholds of a range at once,
+     through a source in series with each preamp's input, was tried and
+     not kept: it put both preamps at their trips at once, which the
+     channel never does, and an ideal source between the blocks.
    - ``channel`` runs its seven cases at 100 ps with the decision
      breakpoint grid of the loop bench, and reads the kick, the ripple
      and the kick over a cycle in its 50 ps calibration run. ``settle``
@@ -471,12 +473,21 @@ CI over its time
      tests beside them at a lower priority.
 
    The clean-clone CI of c6e1f39, with all of these but the four-point
-   crossings, took 2550 s of wall time and 306 CPU minutes, 284 of them
-   in the channel configuration. Its decks ran 1.3 to 2.7 times slower
-   than the timings above, which were taken without the kit's
-   compatibility mode (see "Static sweep in gmin steps"); the threshold
-   samples alone took 8400 s, of which the four-point crossings save
-   about half.
+   crossings and the bracket test, took 2550 s of wall time and 306 CPU
+   minutes, 284 of them in the channel configuration. Its decks ran 1.3
+   to 2.7 times slower than the timings above, which were taken without
+   the kit's compatibility mode (see "Static sweep in gmin steps"); the
+   threshold samples alone took 8400 s. With the four-point crossings
+   and the loop and drift rows listed first among the channel's own rows,
+   the clean-clone CI of 555087f took 2018 s and 255 CPU minutes: the
+   threshold samples 5403 s, the loop 3028 s, the channel 1618 s, the
+   model 1541 s, the drift 883 s and the settling run 613 s of run time,
+   and the tests 967 s of CPU beside them. With the bracket test in the
+   threshold and model searches, the clean-clone CI of 639c9b8 took
+   1746 s and 216 CPU minutes: the threshold runs 3549 s and the model
+   992 s. The wall time is within the 30 minutes; the CPU is not within
+   the 200 minutes, and the loop (3044 s) and the channel (1607 s) are
+   now the largest runs after the threshold samples.
 
 Second transient in a co-simulated deck
    With the tracker in Icarus through ``d_cosim``, a second ``tran`` in the

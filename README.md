@@ -40,41 +40,36 @@ datasheet, `doc/datasheet.rst`, describes its use and gives every figure.
 ## Results
 
 The datasheet (`doc/datasheet.rst`) lists every row with its worst figure,
-where it was met and what it was simulated on. Its table comes from the
-whole sign-off, `signoff run` on every configuration as `.ci/run` ran it on
-a clean clone of commit be25c86, with the kit reached through a
-`PDK_ROOT` other than its install path. It ended SIGNOFF PASS on the preamp, ladder, detector and
-bias configurations, SIGNOFF OPEN on the latch (its rail row, pending), and
-SIGNOFF FAIL on the channel for two items that later commits close: the
-kick residue at fast and fast_cold (0.110 mV against 0.1 mV, now pending
-with its attempts) and the `no_startup` fault, whose patch no longer applied
-to the bias schematic (it now patches the schematic and the layout, checked
-by a `signoff sim` of `startup` on a patched copy). The channel's 131 runs
-took 20304 s of single-thread run time, measured per run while up to eight
-ran at once beside other simulations, against the 8069 s of the previous
-design. All 96 tests passed. The run took 4070 s of wall time and
-346 minutes of CPU, against the 30 minutes and 200 CPU minutes aimed at
-(pending, `ci_time`). All five analog blocks
-(detector, ladder, preamp, latch and bias) are drawn, and every bench
-simulates their netlists as extracted from the layout (capacitance only).
-Only the wire loads between the blocks in `netlist/channel.spice` remain
-estimates. Rows without a named corner run at five corners: tt, slow (ss,
-1.62 V, -40 C), fast (ff, 1.98 V, 85 C), slow_hot (ss, 1.62 V, 85 C) and
-fast_cold (ff, 1.98 V, -40 C).
+where it was met and what it was simulated on. Its table and the one below
+come from the whole sign-off, `signoff run` on every configuration as
+`.ci/run` ran it on a clean clone of commit 639c9b8, with the kit reached
+through a `PDK_ROOT` other than its install path. It ended SIGNOFF PASS on
+the preamp, ladder, detector and bias, and SIGNOFF OPEN on the channel and
+the latch, whose failing rows are all on the pending list. All 100 tests
+passed. The run took 1746 s of wall time and 216 minutes of CPU on 8 cores,
+with the six configurations and the tests running side by side. All five
+analog blocks (detector, ladder, preamp, latch and bias) are drawn, and every
+bench simulates their netlists as extracted from the layout (capacitance
+only). Only the wire loads between the blocks in `netlist/channel.spice`
+remain estimates. Rows without a named corner run at five corners: tt, slow
+(ss, 1.62 V, -40 C), fast (ff, 1.98 V, 85 C), slow_hot (ss, 1.62 V, 85 C)
+and fast_cold (ff, 1.98 V, -40 C).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Wrong decisions of the whole channel | 0 | 0 | every corner |
 | Wrong decisions at 1.5 and 0.5 band edges, both ranges | 0 | 0 | every corner |
-| Upper threshold error, 3 sigma of 30 samples | ±5 mV | -3.33 mV | tt |
-| Lower threshold error, 3 sigma of 30 samples | ±5 mV | -2.76 mV | slow |
-| Wide upper and lower threshold errors, 3 sigma of 30 samples (own rows) | ±5 mV | -3.66 mV, -3.33 mV | slow |
-| Systematic threshold error, no mismatch, ±10 mV range (own row) | ±0.3 mV | -0.24 mV | tt |
+| Upper threshold error, 3 sigma of 30 samples | ±5 mV | -3.27 mV | tt |
+| Lower threshold error, 3 sigma of 30 samples | ±5 mV | -2.86 mV | tt |
+| Wide upper and lower threshold errors, 3 sigma of 30 samples (own rows) | ±5 mV | -3.60 mV, -3.47 mV | slow |
+| Systematic threshold error, no mismatch, ±10 mV range (own row) | ±0.3 mV | -0.22 mV | tt |
+| Systematic threshold error, no mismatch, ±40 mV range (own row) | ±0.3 mV | -0.33 mV, open | tt |
 | Clock kick on `vdet` or `vband`, peak (own row) | 5 mV | 1.05 mV | fast_cold |
-| Clock kick left 12.5 ns after an edge (own row) | 0.1 mV | 0.110 mV, open | fast_cold |
-| Input-referred noise at `vdet` (estimate from `.noise`) | 0.6 mV (stretch 0.3 mV) | 0.141 mV at tt and slow, 0.176 mV at all five | slow, fast |
-| Detector settling after a 6 dB step up, and down | 60 ns | 47.1 ns, 52.6 ns | slow |
-| Detector shift from 290 ns to 15 µs after a step up (own row) | ±2 mV | -1.16 mV | tt |
+| Clock kick left 12.5 ns after an edge (own row) | 0.1 mV | 0.111 mV, open | fast_cold |
+| Input-referred noise at `vdet` (estimate from `.noise`) | 0.6 mV (stretch 0.3 mV) | 0.159 mV at tt and slow, 0.176 mV at all five | tt, fast |
+| Detector settling after a 6 dB step up, and down | 60 ns | 47.2 ns, 52.6 ns | slow |
+| Detector alone, settling after a 6 dB step down (own row) | 60 ns | 58.5 ns | slow |
+| Detector shift from 290 ns to 15 µs after a step up, detector alone (own row) | ±2 mV | -1.14 mV | tt |
 | Power | 0.8 mW | 0.422 mW | tt |
 | Preamp gain from `vdet`, drawn preamp | 9 | 33.0 | slow |
 | Bias start-up | 10 µs | 2.53 µs | slow |
