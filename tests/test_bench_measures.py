@@ -108,7 +108,7 @@ def test_thresholds_systematic_worst(tmp_path, preamp_offset, vref_load, wide_ba
     assert figures["wide_systematic_error_mv"] == pytest.approx(max(expected[2:], key=abs), abs=0.06)
 
 
-# Print no threshold when a wide crossing lies outside its 15 mV sweep
+# Print no threshold when a wide crossing lies more than 10 mV from its band edge
 def test_thresholds_wide_crossing_missing(tmp_path):
     code, figures = run_deck(tmp_path, "thresholds", {"wide_band_error": 20e-3})
     assert code != 0
