@@ -172,10 +172,11 @@ Thresholds and noise
 
 Each threshold is judged against the reference source as \|mean\| + 3 sigma
 of 30 fixed-seed mismatch samples, untrimmed, in the narrow range at tt and
-slow. Over the 300-sample runs of ``make mismatch300``, recorded on the
-single-stage preamp and in the narrow range only, the spread was near
-0.9 mV sigma on both thresholds at both corners (``doc/sweeps.rst``); the
-target has not been rerun on this design. The
+slow. Over 300 samples at tt (``make mismatch300-tt``, this design, all
+five blocks extracted) the sigma is 0.82 to 0.96 mV on the four thresholds,
+and \|mean\| + 3.63 sigma is 3.12 to 3.78 mV (``doc/sweeps.rst``); the
+300-sample record at slow was made on the single-stage preamp and has not
+been rerun. The
 thresholds bench prints the dynamic part of each mean, the trip less the
 preamp's static crossing. It is one step of the search (0.04 mV), because
 the preamp's second stage keeps the latch's clock kick off ``vdet`` and
@@ -202,8 +203,9 @@ Curves
 Each curve is drawn by ``scripts/datasheet_plots.py`` from the project's own
 runs (``make pictures``). The level, settling and noise curves come from the
 clean-clone run of the Performance section, with all five blocks extracted.
-The reference sweep and the 300-sample spread come from records made on the
-single-stage preamp, which have not been rerun (``doc/sweeps.rst``).
+The 300-sample spread comes from the tt record of this design. The
+reference sweep comes from a record made on the single-stage preamp, which
+has not been rerun (``doc/sweeps.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -220,9 +222,9 @@ single-stage preamp, which have not been rerun (``doc/sweeps.rst``).
    * - Thresholds less the reference against the reference, no mismatch
      - ``img/thresholds_vref.png``
      - ``make thresholds-vref``
-   * - Threshold spread of the 300-sample runs
+   * - Threshold spread of the 300 samples at tt, narrow range
      - ``img/spread.png``
-     - ``make mismatch300`` (``doc/records/mismatch300-*-samples.csv``)
+     - ``make mismatch300-tt`` (``doc/records/mismatch300-tt-samples.csv``)
    * - Noise parts at each band edge, tt and slow
      - ``img/noise.png``
      - ``noise`` at tt and slow

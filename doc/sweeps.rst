@@ -3,76 +3,82 @@ Recorded sweeps
 
 These sweeps run longer than CI allows. Each is a make target that writes
 its full output to ``doc/records/``. Every figure below was read from those
-records. They were made on the single-stage preamp, before its second stage
-was added and before the detector and the bias were drawn, with the preamp,
-the latch and the ladder extracted from their layouts and the detector and
-the bias as schematics. None of them has been rerun on the present design,
-which the pending list says (``mismatch300_records``); the figures show the
-design they were made on, not this one. ``make mismatch300`` now also runs
-the wide range, and the loop records now run 10 µs past lock.
+records. The threshold mismatch run at tt was made on the present design,
+all five blocks extracted, in both ranges. The others were made on the
+single-stage preamp, before its second stage was added and before the
+detector and the bias were drawn, with the preamp, the latch and the ladder
+extracted and the detector and the bias as schematics. They have not been
+rerun on the present design, which the pending list says
+(``mismatch300_records``); their figures show the design they were made on,
+not this one. The loop records now run 10 µs past lock.
 
 Threshold mismatch, 300 samples
 -------------------------------
 
 ``make mismatch300`` runs ``thresholds`` with 300 fixed-seed mismatch samples
-at tt (``make mismatch300-tt``) and at slow (``make mismatch300-slow``), in
-the narrow range with the reference at 900 mV, with the preamp, latch and
-ladder extracted. Errors are taken against the reference source. Every run
-found both thresholds inside its search window. The slow run wrote
-``doc/records/mismatch300-slow.txt``. The tt run was made before the target
-was split by corner, on the same circuits, and wrote no record file, so its
-samples were collected from its run logs. ``scripts/mismatch_samples.py``
-writes each run's samples to ``doc/records/mismatch300-tt-samples.csv`` and
-``mismatch300-slow-samples.csv``, from which the figures below were taken.
+at tt (``make mismatch300-tt``) and at slow (``make mismatch300-slow``), with
+the reference at 900 mV. Each sample searches both ranges, and
+``scripts/mismatch_samples.py`` writes the samples of each range to
+``doc/records/mismatch300-tt-samples.csv`` and
+``mismatch300-wide-tt-samples.csv`` (and the same for slow), from which the
+figures below were taken. Errors are taken against the reference source.
+
+The tt run, made on commit c93810c, whose benches are those of 639c9b8, wrote
+``doc/records/mismatch300-tt.txt``. Every sample found all four thresholds.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Range
      - Threshold
      - Samples
-     - Range
+     - Errors
      - Mean
      - Sigma
      - Dynamic part, mean
      - \|mean\| + 3.63 sigma
-   * - tt
+   * - ±10 mV
      - upper
      - 300
-     - -2.89 to 2.41 mV
-     - -0.55 mV
+     - -2.87 to 2.25 mV
+     - -0.16 mV
      - 0.91 mV
-     - -0.37 mV
-     - 3.85 mV
-   * - tt
+     - 0.03 mV
+     - 3.46 mV
+   * - ±10 mV
      - lower
      - 300
-     - -2.93 to 2.56 mV
-     - -0.62 mV
-     - 0.89 mV
-     - -0.45 mV
-     - 3.84 mV
-   * - slow
-     - upper
-     - 300
-     - -2.53 to 2.96 mV
+     - -2.35 to 2.04 mV
+     - -0.14 mV
+     - 0.82 mV
      - -0.06 mV
-     - 0.91 mV
-     - 0.11 mV
-     - 3.37 mV
-   * - slow
+     - 3.12 mV
+   * - ±40 mV
+     - upper
+     - 300
+     - -3.26 to 2.18 mV
+     - -0.31 mV
+     - 0.96 mV
+     - 0.07 mV
+     - 3.78 mV
+   * - ±40 mV
      - lower
      - 300
-     - -3.12 to 2.36 mV
-     - -0.82 mV
-     - 0.89 mV
-     - -0.66 mV
-     - 4.06 mV
+     - -2.40 to 2.47 mV
+     - -0.17 mV
+     - 0.88 mV
+     - -0.09 mV
+     - 3.38 mV
 
-The design budget of \|mean\| + 3.63 sigma ≤ 4 mV is missed on the lower
-threshold at slow (4.06 mV), and met on the others. Judged as 3 sigma about
-the mean, as the rows of the specification judge 30 samples, the worst is
--3.50 mV (lower, slow) against ±5 mV.
+At tt every threshold meets the design budget of \|mean\| + 3.63 sigma ≤
+4 mV. Judged as 3 sigma about the mean, as the rows of the specification
+judge 30 samples, the worst is -3.18 mV (wide upper) against ±5 mV.
+
+The slow run, made on the single-stage preamp in the narrow range, wrote
+``doc/records/mismatch300-slow.txt`` and ``mismatch300-slow-samples.csv``:
+upper -0.06 mV mean, 0.91 mV sigma, 3.37 mV as \|mean\| + 3.63 sigma;
+lower -0.82 mV mean, 0.89 mV sigma, 4.06 mV, over the 4 mV budget. It has
+not been rerun on this design.
 
 Crossed corners
 ---------------
