@@ -176,7 +176,8 @@ pictures: layout
 	python3 scripts/datasheet_plots.py levels $(foreach corner,tt slow fast,$(corner)=$(RUNS)/model/$(corner)/detector/level_curve.txt) \
 	  --out doc/img/levels.png
 	python3 scripts/datasheet_plots.py thresholds $(RECORDS)/thresholds-vref.txt --out doc/img/thresholds_vref.png
-	python3 scripts/datasheet_plots.py spread $(RECORDS)/mismatch300-tt-samples.csv --out doc/img/spread.png
+	python3 scripts/datasheet_plots.py spread $(RECORDS)/mismatch300-tt-samples.csv $(RECORDS)/mismatch300-slow-samples.csv \
+	  --out doc/img/spread.png
 	for cell in $(DRAWN); do \
 	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; \
 	done

@@ -172,11 +172,10 @@ Thresholds and noise
 
 Each threshold is judged against the reference source as \|mean\| + 3 sigma
 of 30 fixed-seed mismatch samples, untrimmed, in the narrow range at tt and
-slow. Over 300 samples at tt (``make mismatch300-tt``, this design, all
-five blocks extracted) the sigma is 0.82 to 0.96 mV on the four thresholds,
-and \|mean\| + 3.63 sigma is 3.12 to 3.78 mV (``doc/sweeps.rst``); the
-300-sample record at slow was made on the single-stage preamp and has not
-been rerun. The
+slow. Over 300 samples at tt and at slow (``make mismatch300``, this
+design, all five blocks extracted) the sigma is 0.82 to 0.99 mV on the four
+thresholds, and \|mean\| + 3.63 sigma is 3.11 to 3.94 mV, the largest on
+the wide upper threshold at slow (``doc/sweeps.rst``). The
 thresholds bench prints the dynamic part of each mean, the trip less the
 preamp's static crossing. It is one step of the search (0.04 mV), because
 the preamp's second stage keeps the latch's clock kick off ``vdet`` and
@@ -203,7 +202,7 @@ Curves
 Each curve is drawn by ``scripts/datasheet_plots.py`` from the project's own
 runs (``make pictures``). The level, settling and noise curves come from the
 clean-clone run of the Performance section, with all five blocks extracted.
-The 300-sample spread comes from the tt record of this design. The
+The 300-sample spread comes from the tt and slow records of this design. The
 reference sweep comes from a record made on the single-stage preamp, which
 has not been rerun (``doc/sweeps.rst``).
 
@@ -222,9 +221,9 @@ has not been rerun (``doc/sweeps.rst``).
    * - Thresholds less the reference against the reference, no mismatch
      - ``img/thresholds_vref.png``
      - ``make thresholds-vref``
-   * - Threshold spread of the 300 samples at tt, narrow range
+   * - Threshold spread of the 300 samples at tt and slow, narrow range
      - ``img/spread.png``
-     - ``make mismatch300-tt`` (``doc/records/mismatch300-tt-samples.csv``)
+     - ``make mismatch300`` (``doc/records/mismatch300-*-samples.csv``)
    * - Noise parts at each band edge, tt and slow
      - ``img/noise.png``
      - ``noise`` at tt and slow

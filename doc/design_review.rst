@@ -231,9 +231,8 @@ this project.
      - Rows of the project's own ``wide_upper_threshold`` and
        ``wide_lower_threshold``, 30 samples at tt and slow, from the same
        search runs as the narrow rows; the wide range in ``make
-       mismatch300``, whose tt record is of this design (wide upper
-       3.78 mV as \|mean\| + 3.63 sigma) and whose slow record predates the
-       second stage (pending).
+       mismatch300``, whose records at tt and slow are of this design
+       (wide upper at slow 3.94 mV as \|mean\| + 3.63 sigma).
    * - 21
      - Noise was judged at tt and slow only, yet it grows with temperature,
        and at slow_hot the wide-range pairs sat at 0.077 V of Vds.

@@ -3,14 +3,13 @@ Recorded sweeps
 
 These sweeps run longer than CI allows. Each is a make target that writes
 its full output to ``doc/records/``. Every figure below was read from those
-records. The threshold mismatch run at tt was made on the present design,
-all five blocks extracted, in both ranges. The others were made on the
+records. The threshold mismatch runs at tt and slow were made on the present
+design, all five blocks extracted, in both ranges. The others were made on the
 single-stage preamp, before its second stage was added and before the
 detector and the bias were drawn, with the preamp, the latch and the ladder
 extracted and the detector and the bias as schematics. They have not been
-rerun on the present design, which the pending list says
-(``mismatch300_records``); their figures show the design they were made on,
-not this one. The loop records now run 10 µs past lock.
+rerun on the present design; their figures show the design they were made
+on, not this one. The loop records now run 10 µs past lock.
 
 Threshold mismatch, 300 samples
 -------------------------------
@@ -74,11 +73,56 @@ At tt every threshold meets the design budget of \|mean\| + 3.63 sigma ≤
 4 mV. Judged as 3 sigma about the mean, as the rows of the specification
 judge 30 samples, the worst is -3.18 mV (wide upper) against ±5 mV.
 
-The slow run, made on the single-stage preamp in the narrow range, wrote
-``doc/records/mismatch300-slow.txt`` and ``mismatch300-slow-samples.csv``:
-upper -0.06 mV mean, 0.91 mV sigma, 3.37 mV as \|mean\| + 3.63 sigma;
-lower -0.82 mV mean, 0.89 mV sigma, 4.06 mV, over the 4 mV budget. It has
-not been rerun on this design.
+The slow run, made on commit 4b3bfb7, whose benches are those of 639c9b8, wrote
+``doc/records/mismatch300-slow.txt``. Every sample found all four thresholds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Threshold
+     - Samples
+     - Errors
+     - Mean
+     - Sigma
+     - Dynamic part, mean
+     - \|mean\| + 3.63 sigma
+   * - ±10 mV
+     - upper
+     - 300
+     - -2.86 to 2.33 mV
+     - -0.15 mV
+     - 0.90 mV
+     - 0.03 mV
+     - 3.43 mV
+   * - ±10 mV
+     - lower
+     - 300
+     - -2.32 to 2.07 mV
+     - -0.13 mV
+     - 0.82 mV
+     - -0.06 mV
+     - 3.11 mV
+   * - ±40 mV
+     - upper
+     - 300
+     - -3.34 to 2.30 mV
+     - -0.33 mV
+     - 0.99 mV
+     - 0.04 mV
+     - 3.94 mV
+   * - ±40 mV
+     - lower
+     - 300
+     - -2.34 to 2.63 mV
+     - -0.15 mV
+     - 0.93 mV
+     - -0.08 mV
+     - 3.51 mV
+
+The largest \|mean\| + 3.63 sigma at slow is 3.94 mV, on the wide upper
+threshold, against the 4 mV budget; judged as 3 sigma about the mean, the
+worst at slow is -3.31 mV (wide upper) against ±5 mV.
 
 Crossed corners
 ---------------
