@@ -56,6 +56,10 @@ meas tran low_first avg v(vdet) from=650n to=675n
 meas tran low_second avg v(vdet) from=675n to=700n
 meas tran high_first avg v(vdet) from=950n to=975n
 meas tran high_second avg v(vdet) from=975n to=1000n
+if low_first le 0 or low_second le 0 or high_first le 0 or high_second le 0
+  echo "detector_step: vdet halves of a window not measured"
+  quit 1
+end
 if abs(low_second - low_first) gt 0.5m or abs(high_second - high_first) gt 0.5m
   echo "detector_step: vdet has not settled 250 ns after a step"
   quit 1
