@@ -124,8 +124,12 @@ clears the count and is never a hold. The code saturates at 0 and 127 and
 never wraps.
 
 With a gain stage of 0.25 dB a code ahead of the channel, a code is worth
-about 5.8 mV at ``vdet``, which lies inside the narrow band, so the loop
-settles on one code and locks.
+about 4.2 mV at ``vdet`` at tt (the detector's slope of about 0.73 at
+200 mV peak times 5.8 mV of IF amplitude), which lies inside the narrow
+band, so the loop settles on one code and locks. The slope comes from the
+tt level fit that the detector model keeps as its defaults (level gain
+0.818, knee 0.104 V), made by the ``model`` bench when the model was added
+in commit f104b18, with the detector simulated from its schematic.
 
 Performance
 -----------
@@ -159,9 +163,8 @@ up to 68 in the same 40 cycles (``make loop-records``, at tt and slow, a
 record made on the single-stage preamp). The loop stops at the first code
 inside the band, so it locks near the edge it came from: ``vdet`` sat 7.4
 to 8.8 mV above the reference at lock, against a band edge of 9.9 to
-10.1 mV. A code
-step is about 5.8 mV at ``vdet``. The ``doc/sweeps.rst`` document gives the
-runs from supply ramps.
+10.1 mV. A code step is about 4.2 mV at ``vdet`` at tt. The
+``doc/sweeps.rst`` document gives the runs from supply ramps.
 
 The model runs the loop's longest case, a full-scale slew of 127 codes from
 one rail to the other, in 1024 cycles plus the latency of the first
