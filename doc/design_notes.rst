@@ -489,6 +489,15 @@ CI over its time
    the 200 minutes, and the loop (3044 s) and the channel (1607 s) are
    now the largest runs after the threshold samples.
 
+   Two clean-clone runs of a2812bc took 524 s and 500 s of wall time
+   and 66 and 63 CPU minutes, 58 and 55 of them in the channel
+   configuration, within the 30 minutes, 200 minutes and 90 minutes
+   asked for. A threshold sample took about 16 s against 57 s in the run
+   of 639c9b8, and a loop corner about 170 s against 610 s, with the same
+   figures. The channel's decks did not change between the two commits,
+   so the host made the difference, though its cause was not traced. A
+   2-core or slower machine can miss the 200 minutes again.
+
 Second transient in a co-simulated deck
    With the tracker in Icarus through ``d_cosim``, a second ``tran`` in the
    same ngspice process hangs. ``loop`` therefore calibrates the reference

@@ -47,7 +47,11 @@ through a `PDK_ROOT` other than its install path. It ended SIGNOFF PASS on
 the preamp, ladder, detector and bias, and SIGNOFF OPEN on the channel and
 the latch, whose failing rows are all on the pending list. All 100 tests
 passed. The run took 1746 s of wall time and 216 minutes of CPU on 8 cores,
-with the six configurations and the tests running side by side. All five
+with the six configurations and the tests running side by side. Two
+clean-clone runs of a2812bc on a later session's machine, with the same
+circuits and benches, ended with the same verdicts and open figures in
+524 s and 500 s of wall time and 66 and 63 minutes of CPU, 58 and 55 of
+them in the channel configuration. All five
 analog blocks (detector, ladder, preamp, latch and bias) are drawn, and every
 bench simulates their netlists as extracted from the layout (capacitance
 only). Only the wire loads between the blocks in `netlist/channel.spice`
